@@ -1,0 +1,298 @@
+# Clock figures from the waveforms that the oscillator benches write with wrdata.
+#
+# usage: tclsh benches/clockmeas.tcl MODE   (osc trim drift line ipd runt reenable)
+# The files are read from $SIGNOFF_DIR; logic levels are judged at half of $SIGNOFF_VDDL.
+# Every figure is printed as "name = number"; anything missing or unreadable exits 1.
+
+namespace eval clockmeas {
+    variable nominal_hz 32768.0
+    variable settle_tol 0.01
+}
+
+proc clockmeas::fail {message} {
+    return -code error -errorcode CLOCKMEAS $message
+}
+
+# wrdata table with wr_singlescale and wr_vecnames: a header, then one row a time point
+proc clockmeas::read_table {path} {
+    if {![file readable $path]} { fail "no data file $path" }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < 3} { fail "$path holds no waveform" }
+    set names [string tolower [lindex $lines 0]]
+    set width [llength $names]
+    if {$width < 2 || [lindex $names 0] ne "time"} { fail "$path has no time column" }
+    set columns [lrepeat $width {}]
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        if {[llength $line] != $width} { fail "$path line $row has [llength $line] fields, not $width" }
+        set index 0
+        foreach value $line {
+            if {![string is double -strict $value]} { fail "$path line $row: '$value' is not a number" }
+            lset columns $index end+1 $value
+            incr index
+        }
+    }
+    set table [dict create]
+    foreach name $names column $columns { dict set table $name $column }
+    set time [dict get $table time]
+    set previous -Inf
+    foreach t $time {
+        if {$t < $previous} { fail "$path: time runs backwards at $t" }
+        set previous $t
+    }
+    return $table
+}
+
+proc clockmeas::column {table name} {
+    set name [string tolower $name]
+    if {![dict exists $table $name]} { fail "no column $name (have [dict keys $table])" }
+    return [dict get $table $name]
+}
+
+# crossing times of level, interpolated; direction rise or fall
+proc clockmeas::crossings {time values level direction} {
+    set result {}
+    set t0 [lindex $time 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $time 1 end] v1 [lrange $values 1 end] {
+        if {$direction eq "rise"} {
+            set hit [expr {$v0 < $level && $v1 >= $level}]
+        } elseif {$direction eq "fall"} {
+            set hit [expr {$v0 > $level && $v1 <= $level}]
+        } else {
+            fail "direction must be rise or fall, not $direction"
+        }
+        if {$hit} {
+            lappend result [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+# mean of a signal between two times, trapezoidal
+proc clockmeas::mean {time values from to} {
+    if {$to <= $from} { fail "empty window $from to $to" }
+    if {$from < [lindex $time 0] || $to > [lindex $time end]} { fail "window $from to $to lies outside the run" }
+    set area 0.0
+    set t0 [lindex $time 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $time 1 end] v1 [lrange $values 1 end] {
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        if {$b > $a && $t1 > $t0} {
+            set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+            set vb [expr {$v0 + ($v1 - $v0) * ($b - $t0) / ($t1 - $t0)}]
+            set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+proc clockmeas::threshold {} {
+    if {![info exists ::env(SIGNOFF_VDDL)] || ![string is double -strict $::env(SIGNOFF_VDDL)]} {
+        fail "SIGNOFF_VDDL is not set"
+    }
+    return [expr {$::env(SIGNOFF_VDDL) / 2.0}]
+}
+
+# Settled period is the mean of the last two whole periods; at least five rising edges are needed
+# so that one whole period stands between the first edge and those two.
+proc clockmeas::settled_period {edges} {
+    if {[llength $edges] < 5} { fail "only [llength $edges] rising CLK edges" }
+    return [expr {([lindex $edges end] - [lindex $edges end-2]) / 2.0}]
+}
+
+proc clockmeas::frequency {table} {
+    set edges [crossings [column $table time] [column $table v(clk)] [threshold] rise]
+    return [expr {1.0 / [settled_period $edges]}]
+}
+
+# First rising edge whose own period (from the edge before) lies within 1% of the settled period
+proc clockmeas::wake {table {which 0}} {
+    variable settle_tol
+    set level [threshold]
+    set time [column $table time]
+    set enable [crossings $time [column $table v(en)] $level rise]
+    if {[llength $enable] <= $which} { fail "EN rises only [llength $enable] times" }
+    set start [lindex $enable $which]
+    set edges {}
+    foreach edge [crossings $time [column $table v(clk)] $level rise] {
+        if {$edge > $start} { lappend edges $edge }
+    }
+    set period [settled_period $edges]
+    for {set k 1} {$k < [llength $edges]} {incr k} {
+        set this [expr {[lindex $edges $k] - [lindex $edges [expr {$k - 1}]]}]
+        if {abs($this / $period - 1.0) <= $settle_tol} {
+            return [list [expr {[lindex $edges $k] - $start}] $k $edges]
+        }
+    }
+    fail "no period settled"
+}
+
+proc clockmeas::supply_current {table from to} {
+    set time [column $table time]
+    set total 0.0
+    foreach name {i(vvdd) i(vvddl)} {
+        set total [expr {$total - [mean $time [column $table $name] $from $to]}]
+    }
+    return $total
+}
+
+proc clockmeas::error_pct {frequency} {
+    variable nominal_hz
+    return [expr {($frequency / $nominal_hz - 1.0) * 100.0}]
+}
+
+proc clockmeas::emit {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc clockmeas::osc {dir} {
+    set table [read_table [file join $dir osc.txt]]
+    lassign [wake $table] wake_time index edges
+    set period [settled_period $edges]
+    set from [lindex $edges $index]
+    set to [lindex $edges end]
+    if {$to - $from < 0.999 * $period} { fail "no whole settled period to average the current over" }
+    emit f_err_pct [error_pct [expr {1.0 / $period}]]
+    emit period_us [expr {$period * 1e6}]
+    emit wake_us [expr {$wake_time * 1e6}]
+    emit iactive_ua [expr {[supply_current $table $from $to] * 1e6}]
+}
+
+proc clockmeas::trim {dir} {
+    foreach code {0 64 127} {
+        set f($code) [frequency [read_table [file join $dir trim_$code.txt]]]
+    }
+    set up [expr {($f(0) / $f(64) - 1.0) * 100.0}]
+    set down [expr {(1.0 - $f(127) / $f(64)) * 100.0}]
+    emit reach_up_pct $up
+    emit reach_down_pct $down
+    emit reach_pct [expr {min($up, $down)}]
+}
+
+# largest relative change between any two of the files
+proc clockmeas::spread {files} {
+    set values {}
+    foreach path $files { lappend values [frequency [read_table $path]] }
+    set worst 0.0
+    foreach a $values {
+        foreach b $values {
+            set worst [expr {max($worst, abs($a / $b - 1.0))}]
+        }
+    }
+    return [list [expr {$worst * 100.0}] $values]
+}
+
+proc clockmeas::drift {dir} {
+    set files [lsort [glob -nocomplain -directory $dir drift_*.txt]]
+    set temps {}
+    foreach path $files {
+        regexp {drift_(m?)([0-9]+)\.txt$} [file tail $path] -> minus degrees
+        lappend temps [expr {$minus eq "m" ? -$degrees : $degrees}]
+    }
+    foreach needed {-40 27 85} {
+        if {$needed ni $temps} { fail "no drift run at $needed C" }
+    }
+    set reference [frequency [read_table [file join $dir drift_27.txt]]]
+    set worst 0.0
+    foreach path $files temp $temps {
+        set f [frequency [read_table $path]]
+        set change [expr {($f / $reference - 1.0) * 100.0}]
+        emit [format "drift_at_%s_pct" [string map {- m} $temp]] $change
+        set worst [expr {max($worst, abs($change))}]
+    }
+    emit drift_pct $worst
+}
+
+proc clockmeas::line {dir} {
+    set files {}
+    foreach name {line_3v0.txt line_3v3.txt line_3v6.txt} { lappend files [file join $dir $name] }
+    lassign [spread $files] worst
+    emit line_pct $worst
+}
+
+# Power-down: mean supply current in the window the deck names, banks and CLK in that window
+proc clockmeas::ipd {dir} {
+    set table [read_table [file join $dir ipd.txt]]
+    set time [column $table time]
+    set to [lindex $time end]
+    set from [expr {$to - 20e-6}]
+    set vdd_current [expr {-[mean $time [column $table i(vvdd)] $from $to]}]
+    set vddl_current [expr {-[mean $time [column $table i(vvddl)] $from $to]}]
+    set highest 0.0
+    foreach name {v(clk) v(xdut.va) v(xdut.vb)} {
+        foreach t $time v [column $table $name] {
+            if {$t >= $from} { set highest [expr {max($highest, abs($v))}] }
+        }
+    }
+    emit ipd_na [expr {($vdd_current + $vddl_current) * 1e9}]
+    emit ipd_vdd_na [expr {$vdd_current * 1e9}]
+    emit ipd_vddl_na [expr {$vddl_current * 1e9}]
+    emit pd_level_mv [expr {$highest * 1e3}]
+}
+
+# Power-down entered near a CLK rise. The half-period comes from runt_base.txt, which never
+# powers down; every other runt_*.txt drops EN once. Each CLK high pulse must be whole, and no CLK
+# rise may come later than one period after EN fell.
+proc clockmeas::runt {dir} {
+    set level [threshold]
+    set base [read_table [file join $dir runt_base.txt]]
+    set rises [crossings [column $base time] [column $base v(clk)] $level rise]
+    if {[llength $rises] < 3} { fail "runt_base.txt: only [llength $rises] rising CLK edges" }
+    set half [expr {([lindex $rises 2] - [lindex $rises 1]) / 2.0}]
+    set files [lsearch -all -inline -not [lsort [glob -nocomplain -directory $dir runt_*.txt]] */runt_base.txt]
+    if {[llength $files] == 0} { fail "no power-down runs runt_*.txt" }
+    set shortest Inf
+    set late 0
+    foreach path $files {
+        set table [read_table $path]
+        set time [column $table time]
+        set clock [column $table v(clk)]
+        set falls [crossings $time $clock $level fall]
+        set off [crossings $time [column $table v(en)] $level fall]
+        if {[llength $off] != 1} { fail "$path: EN falls [llength $off] times, not once" }
+        foreach rise [crossings $time $clock $level rise] {
+            set fall ""
+            foreach candidate $falls {
+                if {$candidate > $rise} { set fall $candidate; break }
+            }
+            if {$fall eq ""} { fail "$path: CLK still high at the end of the run" }
+            set shortest [expr {min($shortest, ($fall - $rise) / $half)}]
+            if {$rise > [lindex $off 0] + 2.0 * $half} { incr late }
+        }
+    }
+    if {$shortest == Inf} { fail "no CLK pulse in the power-down runs" }
+    emit clk_min_high_frac $shortest
+    emit pd_late_rises $late
+}
+
+# Wake after a short power-down, from the second rise of EN
+proc clockmeas::reenable {dir} {
+    set table [read_table [file join $dir reenable.txt]]
+    lassign [wake $table 1] wake_time
+    emit reenable_wake_us [expr {$wake_time * 1e6}]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "clockmeas.tcl"} {
+    set modes {osc trim drift line ipd runt reenable}
+    if {[llength $argv] != 1 || [lindex $argv 0] ni $modes} {
+        puts stderr "usage: tclsh benches/clockmeas.tcl ([join $modes |])"
+        exit 2
+    }
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "clockmeas: SIGNOFF_DIR is not set"
+        exit 2
+    }
+    if {[catch {clockmeas::[lindex $argv 0] $env(SIGNOFF_DIR)} message]} {
+        puts stderr "clockmeas: $message"
+        exit 1
+    }
+}

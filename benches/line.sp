@@ -1,0 +1,22 @@
+* gumsleep frequency against VDD at 27 C
+.include spice/gumsleep.sp
+.include benches/pins.inc
+
+Ven en_in 0 pwl(0 0 5u 0 5.001u {vddl})
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en) v(clk)
+set temp = 27
+alter vvdd dc = 3.0
+tran 50n 270u 0 100n
+wrdata line_3v0.txt v(en) v(clk)
+alter vvdd dc = 3.3
+tran 50n 270u 0 100n
+wrdata line_3v3.txt v(en) v(clk)
+alter vvdd dc = 3.6
+tran 50n 270u 0 100n
+wrdata line_3v6.txt v(en) v(clk)
+.endc
+.end

@@ -1,0 +1,52 @@
+* gumsleep with its pin drivers and output load
+
+* supplies: pin drivers and the CLK load on sources of their own
+Vvdd vdd 0 {vdd}
+Vvddl vddl 0 {vddl}
+Vdrive vdrive 0 {vddl}
+Vload vload 0 {vddl}
+
+* TC code chosen at typical (runs/tc_sweep.md), trim code 64 untrimmed
+.param tc = 3
+.param code = 64
+
+* static TC and TRIM pins through kit buffers
+.param bit_tc2 = {floor(tc/4) - 2*floor(tc/8)}
+.param bit_tc1 = {floor(tc/2) - 2*floor(tc/4)}
+.param bit_tc0 = {tc - 2*floor(tc/2)}
+.param bit_trim6 = {floor(code/64) - 2*floor(code/128)}
+.param bit_trim5 = {floor(code/32) - 2*floor(code/64)}
+.param bit_trim4 = {floor(code/16) - 2*floor(code/32)}
+.param bit_trim3 = {floor(code/8) - 2*floor(code/16)}
+.param bit_trim2 = {floor(code/4) - 2*floor(code/8)}
+.param bit_trim1 = {floor(code/2) - 2*floor(code/4)}
+.param bit_trim0 = {code - 2*floor(code/2)}
+Vtc2 tc2_in 0 {vddl*bit_tc2}
+Vtc1 tc1_in 0 {vddl*bit_tc1}
+Vtc0 tc0_in 0 {vddl*bit_tc0}
+Vtrim6 trim6_in 0 {vddl*bit_trim6}
+Vtrim5 trim5_in 0 {vddl*bit_trim5}
+Vtrim4 trim4_in 0 {vddl*bit_trim4}
+Vtrim3 trim3_in 0 {vddl*bit_trim3}
+Vtrim2 trim2_in 0 {vddl*bit_trim2}
+Vtrim1 trim1_in 0 {vddl*bit_trim1}
+Vtrim0 trim0_in 0 {vddl*bit_trim0}
+Xdtc2 tc2 tc2_in vdrive 0 sg13g2_buf_1
+Xdtc1 tc1 tc1_in vdrive 0 sg13g2_buf_1
+Xdtc0 tc0 tc0_in vdrive 0 sg13g2_buf_1
+Xdtrim6 trim6 trim6_in vdrive 0 sg13g2_buf_1
+Xdtrim5 trim5 trim5_in vdrive 0 sg13g2_buf_1
+Xdtrim4 trim4 trim4_in vdrive 0 sg13g2_buf_1
+Xdtrim3 trim3 trim3_in vdrive 0 sg13g2_buf_1
+Xdtrim2 trim2 trim2_in vdrive 0 sg13g2_buf_1
+Xdtrim1 trim1 trim1_in vdrive 0 sg13g2_buf_1
+Xdtrim0 trim0 trim0_in vdrive 0 sg13g2_buf_1
+
+* EN through a kit buffer from the deck's en_in
+Xden en en_in vdrive 0 sg13g2_buf_1
+
+Xdut vdd vddl 0 en tc2 tc1 tc0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk gumsleep
+
+* CLK into a kit buffer, as the SoC's first gate
+Xload clk_out clk vload 0 sg13g2_buf_1
+Cload clk_out 0 5f

@@ -1,0 +1,24 @@
+* gumsleep trim reach at codes 0, 64 and 127
+.include spice/gumsleep.sp
+.include benches/pins.inc
+
+Ven en_in 0 pwl(0 0 5u 0 5.001u {vddl})
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en) v(clk)
+alterparam code = 0
+reset
+tran 50n 230u 0 100n
+wrdata trim_0.txt v(en) v(clk)
+alterparam code = 64
+reset
+tran 50n 270u 0 100n
+wrdata trim_64.txt v(en) v(clk)
+alterparam code = 127
+reset
+tran 50n 320u 0 100n
+wrdata trim_127.txt v(en) v(clk)
+.endc
+.end

@@ -1,0 +1,177 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set script [file normalize [file join [file dirname [info script]] .. benches clockmeas.tcl]]
+source $script
+
+set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] clockmeas-[pid]]
+file mkdir $scratch_root
+configure -tmpdir $scratch_root
+
+set cases [file normalize [file join [file dirname [info script]] cases]]
+set env(SIGNOFF_VDDL) 1.2
+
+# Square wave on CLK with the given rising edges, each high for half of the following period,
+# EN rising at en_at, supply currents constant (VDD) and stepped at step_at (VDDL).
+proc write_clock {path edges en_at vdd_amps vddl_amps {step_at 1e9} {vddl_after 0}} {
+    set channel [open $path w]
+    puts $channel "time v(en) v(clk) i(vvdd) i(vvddl) v(xdut.va) v(xdut.vb)"
+    set points {0.0}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        set fall [expr {$a + ($b - $a) / 2.0}]
+        lappend points [expr {$a - 1e-9}] [expr {$a + 1e-9}] [expr {$fall - 1e-9}] [expr {$fall + 1e-9}]
+    }
+    set last [lindex $edges end]
+    lappend points [expr {$last - 1e-9}] [expr {$last + 1e-9}] [expr {$last + 5e-6}]
+    lappend points [expr {$en_at - 1e-9}] [expr {$en_at + 1e-9}]
+    foreach t [lsort -real -unique $points] {
+        set clock 0.0
+        foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+            if {$t >= $a && $t < $a + ($b - $a) / 2.0} { set clock 1.2 }
+        }
+        if {$t >= $last} { set clock 1.2 }
+        set enable [expr {$t >= $en_at ? 1.2 : 0.0}]
+        set low [expr {$t >= $step_at ? $vddl_after : $vddl_amps}]
+        puts $channel [format "%.12e %g %g %g %g 0 0" $t $enable $clock [expr {-$vdd_amps}] [expr {-$low}]]
+    }
+    close $channel
+}
+
+proc edges_from {first periods} {
+    set edges [list $first]
+    foreach p $periods { lappend edges [expr {[lindex $edges end] + $p}] }
+    return $edges
+}
+
+proc scratch {} {
+    return [makeDirectory run[incr ::scratch_count]]
+}
+
+test crossings-rise-and-fall {rising and falling crossings are told apart and interpolated} -body {
+    set time {0 1 2 3 4}
+    set wave {0 1 1 0 0}
+    list [clockmeas::crossings $time $wave 0.25 rise] [clockmeas::crossings $time $wave 0.25 fall]
+} -result {0.25 2.75}
+
+test mean-window {trapezoidal mean over part of a ramp} -body {
+    format %.6f [clockmeas::mean {0 10} {0 10} 2 4]
+} -result 3.000000
+
+test osc-known-answer {frequency, wake and current of a clock with a slow first period} -body {
+    set dir [scratch]
+    # EN at 5 us, first edge at 60 us, one long period, then 30.5 us periods
+    set period 30.5e-6
+    write_clock [file join $dir osc.txt] [edges_from 60e-6 [list 40e-6 $period $period $period $period]] 5e-6 3e-6 0.5e-6
+    exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script osc
+} -match regexp -result {f_err_pct = 0\.05[0-9]*\nperiod_us = 30\.5\nwake_us = 125\.5\niactive_ua = 3\.5}
+
+test osc-wake-not-first-edge {the long first period is not taken as settled} -body {
+    set dir [scratch]
+    write_clock [file join $dir osc.txt] [edges_from 60e-6 {40e-6 30e-6 30e-6 30e-6 30e-6}] 5e-6 1e-6 0
+    set table [clockmeas::read_table [file join $dir osc.txt]]
+    lassign [clockmeas::wake $table] wake index
+    list [format %.1f [expr {$wake * 1e6}]] $index
+} -result {125.0 2}
+
+test trim-both-orders {the reach is the smaller side whichever side it is} -body {
+    set results {}
+    foreach {up down} {0.60 0.30 0.40 0.20} {
+        set dir [scratch]
+        set period 30e-6
+        foreach code {0 64 127} scale [list [expr {1.0 / (1.0 + $up)}] 1.0 [expr {1.0 / (1.0 - $down)}]] {
+            set p [expr {$period * $scale}]
+            write_clock [file join $dir trim_$code.txt] [edges_from 10e-6 [lrepeat 5 $p]] 1e-6 1e-6 0
+        }
+        set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script trim]
+        regexp {reach_pct = ([0-9.]+)} $out -> reach
+        lappend results [format %.1f $reach]
+    }
+    set results
+} -result {30.0 20.0}
+
+test spread-both-orders {the spread of frequencies is the same in either order} -body {
+    set dir [scratch]
+    write_clock [file join $dir a.txt] [edges_from 10e-6 [lrepeat 5 30e-6]] 1e-6 1e-6 0
+    write_clock [file join $dir b.txt] [edges_from 10e-6 [lrepeat 5 30.3e-6]] 1e-6 1e-6 0
+    list [format %.3f [lindex [clockmeas::spread [list $dir/a.txt $dir/b.txt]] 0]] \
+         [format %.3f [lindex [clockmeas::spread [list $dir/b.txt $dir/a.txt]] 0]]
+} -result {1.000 1.000}
+
+test ipd-window {power-down current is taken over the last 20 us only} -body {
+    set dir [scratch]
+    # 5 uA while running, 4 nA on VDDL after 100 us, run to 135 us
+    write_clock [file join $dir ipd.txt] [edges_from 10e-6 [lrepeat 2 30e-6]] 1e-6 0 5e-6 100e-6 4e-9
+    set channel [open [file join $dir ipd.txt] a]
+    puts $channel "100.001e-6 0 0 0 -4e-9 0 0"
+    puts $channel "130e-6 0 0 0 -4e-9 0 0"
+    puts $channel "135e-6 0 0 0 -4e-9 0 0"
+    close $channel
+    set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script ipd]
+    regexp {ipd_na = ([0-9.e+-]+)} $out -> current
+    format %.2f $current
+} -result 4.00
+
+test runt-cut-pulse {a CLK pulse cut by power-down is found, as a share of the half-period} -body {
+    set dir [scratch]
+    write_clock [file join $dir runt_base.txt] [edges_from 60e-6 {30e-6 30e-6 30e-6}] 5e-6 1e-6 0
+    set channel [open [file join $dir runt_cut.txt] w]
+    puts $channel "time v(en) v(clk)"
+    foreach {t en clk} {0 0 0  5e-6 0 0  5.001e-6 1.2 0  60e-6 1.2 0  60.001e-6 1.2 1.2
+                        62e-6 1.2 1.2  62.001e-6 0 1.2  63e-6 0 1.2  63.001e-6 0 0  150e-6 0 0} {
+        puts $channel "$t $en $clk"
+    }
+    close $channel
+    set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script runt]
+    regexp {clk_min_high_frac = ([0-9.e+-]+)\npd_late_rises = ([0-9]+)} $out -> share late
+    list [format %.4f $share] $late
+} -result {0.2000 0}
+
+test runt-late-rise {a clock that keeps running after EN fell is counted} -body {
+    set dir [scratch]
+    write_clock [file join $dir runt_base.txt] [edges_from 60e-6 {30e-6 30e-6 30e-6}] 5e-6 1e-6 0
+    write_clock [file join $dir runt_on.txt] [edges_from 60e-6 {30e-6 30e-6 30e-6 30e-6}] 5e-6 1e-6 0
+    # EN falls once at 61 us and the clock runs on
+    set lines [split [string trim [read [set channel [open [file join $dir runt_on.txt]]]]] "\n"]
+    close $channel
+    set channel [open [file join $dir runt_on.txt] w]
+    puts $channel [lindex $lines 0]
+    foreach line [lrange $lines 1 end] {
+        if {[lindex $line 0] > 61e-6} { lset line 1 0 }
+        puts $channel $line
+    }
+    puts $channel "250e-6 0 0 0 0 0 0"
+    close $channel
+    set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script runt]
+    regexp {pd_late_rises = ([0-9]+)} $out -> late
+    set late
+} -result 3
+
+test missing-file {a missing waveform fails} -body {
+    set dir [scratch]
+    exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script osc
+} -returnCodes error -match glob -result {*no data file*}
+
+test garbled-line {a line with a word in it fails} -body {
+    clockmeas::read_table [file join $cases clockmeas_garbled.txt]
+} -returnCodes error -match glob -result {*is not a number*}
+
+test short-line {a line with a field missing fails} -body {
+    clockmeas::read_table [file join $cases clockmeas_short.txt]
+} -returnCodes error -match glob -result {*fields*}
+
+test no-clock {a run with too few edges fails} -body {
+    set dir [scratch]
+    write_clock [file join $dir osc.txt] [edges_from 60e-6 {30e-6 30e-6}] 5e-6 1e-6 0
+    clockmeas::osc $dir
+} -returnCodes error -match glob -result {*rising CLK edges*}
+
+test no-threshold {without SIGNOFF_VDDL nothing is judged} -body {
+    set saved $env(SIGNOFF_VDDL)
+    unset env(SIGNOFF_VDDL)
+    set code [catch {clockmeas::threshold} message]
+    set env(SIGNOFF_VDDL) $saved
+    list $code $message
+} -result {1 {SIGNOFF_VDDL is not set}}
+
+cleanupTests
+file delete -force $scratch_root
