@@ -35,7 +35,7 @@ pending:
 # TC code sweep at typical with the drift bench, recorded in runs/tc_sweep.md
 tc-sweep:
 	signoff sim $(CONFIG) drift --corner tt --at tc=0,1,2,3,4,5,6,7
-	tclsh runs/tc_sweep.tcl build/signoff/gumsleep.sim.drift/spec/values.csv > runs/tc_sweep.md
+	tclsh runs/tc_sweep.tcl build/signoff/gumsleep.sim.drift/spec/drift > runs/tc_sweep.md
 
 # CPU seconds of one simulated period of the whole circuit, recorded in runs/cost.md
 cost:

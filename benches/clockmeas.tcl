@@ -274,11 +274,13 @@ proc clockmeas::runt {dir} {
     emit pd_late_rises $late
 }
 
-# Wake after a short power-down, from the second rise of EN
+# Wake after a short power-down, from the second rise of EN: a 1 us power-down, and an EN rise
+# just behind an entry that waited for the CLK fall
 proc clockmeas::reenable {dir} {
-    set table [read_table [file join $dir reenable.txt]]
-    lassign [wake $table 1] wake_time
+    lassign [wake [read_table [file join $dir reenable.txt]] 1] wake_time
     emit reenable_wake_us [expr {$wake_time * 1e6}]
+    lassign [wake [read_table [file join $dir reenable_late.txt]] 1] wake_time
+    emit late_wake_us [expr {$wake_time * 1e6}]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "clockmeas.tcl"} {

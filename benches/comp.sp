@@ -30,15 +30,17 @@ RTK tk 0 1meg
 .tran 10n 25u
 
 .control
-save v(inp) v(inn) v(out) i(vdd) v(tk)
+save v(inp) v(inn) v(out) i(vdd) v(tk) v(vdd)
 op
-let tcorner = v(tk)
-let tdcorner = -1
-let tdref = -1
-let tdm40 = -1
-let td85 = -1
-let icomp = -1
-let ioff = -1
+set tcorner = "$&v(tk)"
+let vm = v(vdd)/2
+set vmid = "$&vm"
+set tdcorner = -1
+set tdm40 = -1
+set tdref = -1
+set td85 = -1
+set icomp = -1
+set ioff = -1
 
 foreach t -40 27 85
   option temp=$t
@@ -46,7 +48,7 @@ foreach t -40 27 85
   let tx = -1
   let tout = -1
   meas tran tx when v(inp)=v(inn) cross=1
-  meas tran tout when v(out)=1.65 rise=1
+  meas tran tout when v(out)=$vmid rise=1
   let td = -1
   if tx > 0
     if tout > tx
@@ -54,51 +56,49 @@ foreach t -40 27 85
     end
   end
   if $t = -40
-    let tdm40 = td
+    set tdm40 = "$&td"
   end
   if $t = 27
-    let tdref = td
+    set tdref = "$&td"
   end
   if $t = 85
-    let td85 = td
+    set td85 = "$&td"
   end
-  if abs(v(tk)[0] - tcorner) < 0.5
-    let tdcorner = td
+  if abs($t - $tcorner) < 0.5
+    set tdcorner = "$&td"
     let ion = 1
     let ioffv = 1
     meas tran ion avg i(vdd) from=5u to=10u
     meas tran ioffv avg i(vdd) from=22u to=25u
     if ion < 0
       let icomp = -ion*1e6
+      set icomp = "$&icomp"
     end
     if ioffv < 1e-6
       let ioff = -ioffv*1e9
+      set ioff = "$&ioff"
     end
   end
 end
 
-if tdcorner > 0
-  echo "td_ns = $&tdcorner"
+if $tdcorner > 0
+  echo "td_ns = $tdcorner"
 end
-if tdm40 > 0
-  echo "td_m40_ns = $&tdm40"
+if $tdm40 > 0
+  echo "td_m40_ns = $tdm40"
 end
-if td85 > 0
-  echo "td_85_ns = $&td85"
+if $td85 > 0
+  echo "td_85_ns = $td85"
 end
-if tdref > 0
-  if tdm40 > 0
-    if td85 > 0
-      let tdchange = max(abs(tdm40 - tdref), abs(td85 - tdref))
-      echo "td_change_ns = $&tdchange"
-    end
-  end
+if $tdref > 0 and $tdm40 > 0 and $td85 > 0
+  let tdchange = max(abs($tdm40 - $tdref), abs($td85 - $tdref))
+  echo "td_change_ns = $&tdchange"
 end
-if icomp > 0
-  echo "icomp_ua = $&icomp"
+if $icomp > 0
+  echo "icomp_ua = $icomp"
 end
-if ioff > -1
-  echo "ioff_na = $&ioff"
+if $ioff > -1
+  echo "ioff_na = $ioff"
 end
 .endc
 .end

@@ -1,0 +1,30 @@
+* gumsleep wake after a 1 us power-down, and after an EN rise just behind a delayed entry
+.include spice/gumsleep.sp
+.include benches/pins.inc
+
+* running from 5 us, EN low from 130 us to 131 us
+Ven en_in 0 pwl(0 0 5u 0 5.001u {vddl} 130u {vddl} 130.001u 0 131u 0 131.001u {vddl})
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en) v(clk) v(vdrive)
+tran 50n 340u 0 100n
+wrdata reenable.txt v(en) v(clk)
+
+* EN falls 5 us after the second CLK rise, so entry waits for the CLK fall; EN rises again 5 ns
+* after that fall
+meas tran level find v(vdrive) at=1u
+let half = level / 2
+meas tran rise2 when v(clk)=$&half rise=2
+meas tran fall2 when v(clk)=$&half fall=2
+let off = rise2 + 5u
+let offb = off + 1n
+let on = fall2 + 5n
+let onb = on + 1n
+let stop = on + 200u
+alter @ven[pwl] = [ 0 0 5u 0 5.001u $&level $&off $&level $&offb 0 $&on 0 $&onb $&level ]
+tran 50n $&stop 0 100n
+wrdata reenable_late.txt v(en) v(clk)
+.endc
+.end
