@@ -1,0 +1,55 @@
+# Design notes
+
+Each design failure met on the way, with its cause and its fix. Figures are from schematic runs in
+ngspice unless a note says otherwise.
+
+## gs_igen
+
+- **Kick through a capacitor did not start the slow ramp.** A kick coupled from en_hv through
+  96 fF could not start the loop on the 1 ms supply ramp, because the 0.3 pA it couples is below the
+  leakage of the node it must lift. We replaced it with a start-up that holds its state at DC.
+- **Cross-coupled start-up latch came up done.** From an all-zero start the copy of the mirror gate
+  charged the latch's sense node first, so the latch reported a running loop that was not running.
+  The latch was dropped.
+- **Start-up released too early at ss_cold.** A latch released by the NMOS gate voltage let go at
+  VDD of about 0.8 V on the slow ramp and left the loop starved at 0.1 nA with the cascode bias
+  high. The start-up now charges a small MIM from a copy of the loop current only, and a NOR pulls
+  the mirror gate and cascode bias down while that node lags VDD. It re-arms while the supply keeps
+  rising with the loop starved, and draws nothing once the loop runs.
+- **Self-heating is not the cause of the stall.** With the kick disabled the loop stays at 0.1 pA at
+  ss_cold with `selft=0` and `selft=1` alike, and with the kick both give the same start-up times.
+  The stall is the real zero-current state. The npn13G2 instances use `selft=0`, since 0.15 uW
+  warms a unit by about 2 mK.
+- **I_ch flatness 0.06 % at ff_hot.** Impact ionisation in a single output cascode with 3.2 V across
+  it. A second cascode biased from the NMOS rail brought the flatness to 3e-5 % and also cleaned up
+  the drift curve.
+- **Cascode bias out of its window.** A single long diode for the cascode bias moved the wrong way
+  over temperature, and the CTAT mirror in strong inversion did not fit the loop mirror's cascode
+  window: the CTAT mirror's input device had 0.195 V of Vds at ss_cold and the loop's input cascode
+  0.024 V at ff_hot. A replica diode in series with a wide diode in its own well now biases both
+  cascodes, with the CTAT mirror at the loop's current density.
+- **Trapezoidal integration gave wrong meter currents.** After settling, uA-level branch currents
+  came out 30 to 50 % wrong. Gear with reltol 1e-4 agrees with the operating point within 0.03 %.
+- **A dc analysis after a tran in the same deck settled to wrong points** (I_ch moved 5 % with its
+  drain voltage). `benches/igen.sp` runs its transient last.
+
+## gs_comp
+
+- **Delay of 690 ns.** The first stage (mirror load and common source) rested at the rail and had
+  to slew about 0.9 V on about 0.25 uA. A diode-loaded preamp, an NMOS second stage and a
+  current-starved PMOS stage brought the delay to 155 to 199 ns over the corners.
+- **Input pair in triode.** Diode loads at 1.05 to 1.3 V left the PMOS pair under 0.1 V of drain
+  headroom. The pair's bulk now sits on VDD, and its body effect lifts the tail.
+- **Output inverter skewed the wrong way** (threshold low, +113 ns). Replaced by the current-starved
+  PMOS stage.
+- **Operating point failed at -40 C.** The overdriven diode node floated. A keep-alive of 10 nA a
+  side holds it.
+
+## gs_cap and gs_latch
+
+- **Ramp started 9.6 mV high.** With a Qd delay of only 2 ns the new bank was released while it
+  still carried the old bank's charge, about 2 % of f. Qd now comes from a weak inverter into a
+  55 fF MIM, about 20 ns at tt.
+- **Ramp start of -1.2 and +1.7 mV.** Clamp injection with a fast edge, then a slow discharge of the
+  old bank through a 1.5 um clamp, then -180 mV injected onto ich by a long steering switch. A 4 um
+  clamp, a slow release edge and a small steering switch brought the start to 0.10 to 0.28 mV.
