@@ -95,6 +95,44 @@ proc clockmeas::mean {time values from to} {
     return [expr {$area / ($to - $from)}]
 }
 
+# value at one time, linear between points
+proc clockmeas::at {time values when} {
+    if {$when < [lindex $time 0] || $when > [lindex $time end]} { fail "time $when lies outside the run" }
+    set t0 [lindex $time 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $time 1 end] v1 [lrange $values 1 end] {
+        if {$t1 >= $when} {
+            if {$t1 == $t0} { return $v1 }
+            return [expr {$v0 + ($v1 - $v0) * ($when - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return [lindex $values end]
+}
+
+# Start of each ramp: the bank's line between 1 and 2 us after its clamp lets go (gate below 10 %
+# of VDD), taken back to that moment, so clamp resistance and charge injection both count.
+proc clockmeas::ramp_starts {table} {
+    if {![info exists ::env(SIGNOFF_VDD)] || ![string is double -strict $::env(SIGNOFF_VDD)]} {
+        fail "SIGNOFF_VDD is not set"
+    }
+    set level [expr {0.1 * $::env(SIGNOFF_VDD)}]
+    set time [column $table time]
+    set starts {}
+    foreach bank {a b} {
+        set ramp [column $table v(xdut.v$bank)]
+        foreach release [crossings $time [column $table v(xdut.xcap.clamp$bank)] $level fall] {
+            if {$release + 2e-6 > [lindex $time end]} { continue }
+            set first [at $time $ramp [expr {$release + 1e-6}]]
+            set second [at $time $ramp [expr {$release + 2e-6}]]
+            lappend starts [expr {2.0 * $first - $second}]
+        }
+    }
+    if {[llength $starts] < 4} { fail "only [llength $starts] ramps to judge" }
+    return $starts
+}
+
 proc clockmeas::threshold {} {
     if {![info exists ::env(SIGNOFF_VDDL)] || ![string is double -strict $::env(SIGNOFF_VDDL)]} {
         fail "SIGNOFF_VDDL is not set"
@@ -165,6 +203,9 @@ proc clockmeas::osc {dir} {
     emit period_us [expr {$period * 1e6}]
     emit wake_us [expr {$wake_time * 1e6}]
     emit iactive_ua [expr {[supply_current $table $from $to] * 1e6}]
+    set worst 0.0
+    foreach start [ramp_starts $table] { set worst [expr {max($worst, abs($start))}] }
+    emit ramp_start_mv [expr {$worst * 1e3}]
 }
 
 proc clockmeas::trim {dir} {

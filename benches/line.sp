@@ -8,15 +8,20 @@ Ven en_in 0 pwl(0 0 5u 0 5.001u {vddl})
 set wr_singlescale
 set wr_vecnames
 save v(en) v(clk)
+alterparam vsup = 3.0
+reset
 set temp = 27
-alter vvdd dc = 3.0
-tran 50n 270u 0 100n
+tran 50n 290u 0 100n
 wrdata line_3v0.txt v(en) v(clk)
-alter vvdd dc = 3.3
-tran 50n 270u 0 100n
+alterparam vsup = 3.3
+reset
+set temp = 27
+tran 50n 290u 0 100n
 wrdata line_3v3.txt v(en) v(clk)
-alter vvdd dc = 3.6
-tran 50n 270u 0 100n
+alterparam vsup = 3.6
+reset
+set temp = 27
+tran 50n 290u 0 100n
 wrdata line_3v6.txt v(en) v(clk)
 .endc
 .end

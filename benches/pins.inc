@@ -1,13 +1,16 @@
 * gumsleep with its pin drivers and output load
 
-* supplies: pin drivers and the CLK load on sources of their own
-Vvdd vdd 0 {vdd}
-Vvddl vddl 0 {vddl}
-Vdrive vdrive 0 {vddl}
-Vload vload 0 {vddl}
+* Supplies ramp up in 1 us with EN low. The enable flop and the bias-good node have two DC
+* solutions while EN is low, so the power-down state is reached from a power-on, not from .op.
+* Pin drivers and the CLK load are on sources of their own.
+.param vsup = {vdd}
+Vvdd vdd 0 pwl(0 0 1u {vsup})
+Vvddl vddl 0 pwl(0 0 1u {vddl})
+Vdrive vdrive 0 pwl(0 0 1u {vddl})
+Vload vload 0 pwl(0 0 1u {vddl})
 
 * TC code chosen at typical (runs/tc_sweep.md), trim code 64 untrimmed
-.param tc = 3
+.param tc = 4
 .param code = 64
 
 * static TC and TRIM pins through kit buffers

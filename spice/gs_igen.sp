@@ -112,7 +112,10 @@ XMNB vbn vbn VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Comparator bias sinks and bias-good source
 XMO1 ibc1 vbn VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ copy of MNB, I_P
 XMO2 ibc2 vbn VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ copy of MNB, I_P
-XMG ibg vgp VDD VDD sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ half of MP2, no cascode so ibg reaches VDD
+XMG ibgs vgp VDD VDD sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ half of MP2, no cascode so ibg reaches VDD
+* The kick pulls vgp to VSS, and the bias-good MIM would then fill in a few hundred ns and
+* release the latch long before the loop has settled. ibg is cut while kick is high.
+XMGS ibg kick ibgs VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ series switch, drop under 0.1 V
 
 * Cascode bias
 * vcp sits a loop-mirror VSG plus one threshold below VDD, so it follows the window of both

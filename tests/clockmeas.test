@@ -10,12 +10,13 @@ configure -tmpdir $scratch_root
 
 set cases [file normalize [file join [file dirname [info script]] cases]]
 set env(SIGNOFF_VDDL) 1.2
+set env(SIGNOFF_VDD) 3.3
 
 # Square wave on CLK with the given rising edges, each high for half of the following period,
 # EN rising at en_at, supply currents constant (VDD) and stepped at step_at (VDDL).
 proc write_clock {path edges en_at vdd_amps vddl_amps {step_at 1e9} {vddl_after 0}} {
     set channel [open $path w]
-    puts $channel "time v(en) v(clk) i(vvdd) i(vvddl) v(xdut.va) v(xdut.vb)"
+    puts $channel "time v(en) v(clk) i(vvdd) i(vvddl) v(xdut.va) v(xdut.vb) v(xdut.xcap.clampa) v(xdut.xcap.clampb)"
     set points {0.0}
     foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
         set fall [expr {$a + ($b - $a) / 2.0}]
@@ -24,6 +25,11 @@ proc write_clock {path edges en_at vdd_amps vddl_amps {step_at 1e9} {vddl_after 
     set last [lindex $edges end]
     lappend points [expr {$last - 1e-9}] [expr {$last + 1e-9}] [expr {$last + 5e-6}]
     lappend points [expr {$en_at - 1e-9}] [expr {$en_at + 1e-9}]
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        foreach release [list $a [expr {$a + ($b - $a) / 2.0}]] {
+            lappend points [expr {$release + 10e-9}] [expr {$release + 20e-9}] [expr {$release + 3e-6}]
+        }
+    }
     foreach t [lsort -real -unique $points] {
         set clock 0.0
         foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
@@ -32,9 +38,30 @@ proc write_clock {path edges en_at vdd_amps vddl_amps {step_at 1e9} {vddl_after 
         if {$t >= $last} { set clock 1.2 }
         set enable [expr {$t >= $en_at ? 1.2 : 0.0}]
         set low [expr {$t >= $step_at ? $vddl_after : $vddl_amps}]
-        puts $channel [format "%.12e %g %g %g %g 0 0" $t $enable $clock [expr {-$vdd_amps}] [expr {-$low}]]
+        lassign [ramps $t $edges] va vb clampa clampb
+        puts $channel [format "%.12e %g %g %g %g %g %g %g %g" $t $enable $clock [expr {-$vdd_amps}] [expr {-$low}] $va $vb $clampa $clampb]
     }
     close $channel
+}
+
+# Banks ramp at 30 mV/us from ramp_offset after each release; bank A is released at each CLK
+# fall and bank B at each CLK rise. The clamp gate falls over 20 ns and passes 10 % of VDD 18 ns
+# after the release, when the ramp starts.
+set ramp_offset 0.0
+proc ramps {t edges} {
+    set releases {}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        lappend releases [list $a b] [list [expr {$a + ($b - $a) / 2.0}] a]
+    }
+    set va 0.0; set vb 0.0; set clampa 3.3; set clampb 3.3
+    foreach release $releases {
+        lassign $release when bank
+        if {$t < $when} { continue }
+        set ramp [expr {$::ramp_offset + 30e3 * ($t - $when - 18e-9)}]
+        set gate [expr {$t < $when + 20e-9 ? 3.3 * (1.0 - ($t - $when) / 20e-9) : 0.0}]
+        if {$bank eq "a"} { set va $ramp; set clampa $gate; set vb 0.0; set clampb 3.3 } else { set vb $ramp; set clampb $gate; set va 0.0; set clampa 3.3 }
+    }
+    return [list $va $vb $clampa $clampb]
 }
 
 proc edges_from {first periods} {
@@ -62,8 +89,23 @@ test osc-known-answer {frequency, wake and current of a clock with a slow first 
     # EN at 5 us, first edge at 60 us, one long period, then 30.5 us periods
     set period 30.5e-6
     write_clock [file join $dir osc.txt] [edges_from 60e-6 [list 40e-6 $period $period $period $period]] 5e-6 3e-6 0.5e-6
-    exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script osc
-} -match regexp -result {f_err_pct = 0\.05[0-9]*\nperiod_us = 30\.5\nwake_us = 125\.5\niactive_ua = 3\.5}
+    set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 SIGNOFF_VDD=3.3 tclsh $::script osc]
+    set figures {}
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $out] {
+        lappend figures $name [format %.4f $value]
+    }
+    set figures
+} -result {f_err_pct 0.0576 period_us 30.5000 wake_us 125.5000 iactive_ua 3.5000 ramp_start_mv 0.0000}
+
+test osc-ramp-start {a ramp that starts 0.7 mV high is reported as 0.7 mV} -body {
+    set dir [scratch]
+    set ::ramp_offset 0.7e-3
+    write_clock [file join $dir osc.txt] [edges_from 60e-6 [lrepeat 5 30.5e-6]] 5e-6 1e-6 0
+    set ::ramp_offset 0.0
+    set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 SIGNOFF_VDD=3.3 tclsh $::script osc]
+    regexp {ramp_start_mv = ([0-9.e+-]+)} $out -> start
+    format %.3f $start
+} -result 0.700
 
 test osc-wake-not-first-edge {the long first period is not taken as settled} -body {
     set dir [scratch]
@@ -102,9 +144,9 @@ test ipd-window {power-down current is taken over the last 20 us only} -body {
     # 5 uA while running, 4 nA on VDDL after 100 us, run to 135 us
     write_clock [file join $dir ipd.txt] [edges_from 10e-6 [lrepeat 2 30e-6]] 1e-6 0 5e-6 100e-6 4e-9
     set channel [open [file join $dir ipd.txt] a]
-    puts $channel "100.001e-6 0 0 0 -4e-9 0 0"
-    puts $channel "130e-6 0 0 0 -4e-9 0 0"
-    puts $channel "135e-6 0 0 0 -4e-9 0 0"
+    puts $channel "100.001e-6 0 0 0 -4e-9 0 0 3.3 3.3"
+    puts $channel "130e-6 0 0 0 -4e-9 0 0 3.3 3.3"
+    puts $channel "135e-6 0 0 0 -4e-9 0 0 3.3 3.3"
     close $channel
     set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script ipd]
     regexp {ipd_na = ([0-9.e+-]+)} $out -> current
@@ -139,7 +181,7 @@ test runt-late-rise {a clock that keeps running after EN fell is counted} -body 
         if {[lindex $line 0] > 61e-6} { lset line 1 0 }
         puts $channel $line
     }
-    puts $channel "250e-6 0 0 0 0 0 0"
+    puts $channel "250e-6 0 0 0 0 0 0 3.3 3.3"
     close $channel
     set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script runt]
     regexp {pd_late_rises = ([0-9]+)} $out -> late
@@ -148,7 +190,7 @@ test runt-late-rise {a clock that keeps running after EN fell is counted} -body 
 
 test missing-file {a missing waveform fails} -body {
     set dir [scratch]
-    exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script osc
+    exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 SIGNOFF_VDD=3.3 tclsh $::script osc
 } -returnCodes error -match glob -result {*no data file*}
 
 test garbled-line {a line with a word in it fails} -body {

@@ -53,3 +53,32 @@ ngspice unless a note says otherwise.
 - **Ramp start of -1.2 and +1.7 mV.** Clamp injection with a fast edge, then a slow discharge of the
   old bank through a 1.5 um clamp, then -180 mV injected onto ich by a long steering switch. A 4 um
   clamp, a slow release edge and a small steering switch brought the start to 0.10 to 0.28 mV.
+
+## gs_iface
+
+- **Internal enable released with the bias-good node at 53 mV.** The 1 um discharge NMOS was too
+  slow for the case where EN rises again just behind a delayed power-down. A 4 um device takes the
+  node below 50 mV at every corner before the enable may rise again.
+- **VDDL leakage of 4.0 nA at ff_hot.** Gate tunnelling in the 0.75 x 1 um thin-oxide NMOS of the
+  CLK driver, which is on in power-down (about 5 nA/um2). It is now 0.3/0.13 um, and the long
+  channel stays on the PMOS, the device that is off. VDDL leakage fell to 0.25 nA.
+- **VDD leakage of 1.8 nA at ff_hot.** DIBL in the 0.45 um up-shifter pull-downs. At 5/0.6 um it
+  is 1.29 nA.
+- **Operating point gave NaN at ss_cold.** While EN is low, the enable flop and the bias-good node
+  form a loop with two DC solutions (flop set, node full and RST low is stable too). The benches
+  ramp the supplies from 0 V and reach power-down from a power-on.
+- **Timestep too small at clock edges** in the block benches with gear and reltol 1e-4. The block
+  benches add `trtol=1 chgtol=1e-16`, at about three times the CPU time.
+- **Bench comparisons in `.control`.** ngspice takes `<` and `>` there as redirection, so the decks
+  use `lt`, `gt`, `le` and `and`.
+
+## Whole oscillator
+
+- **Operating point of the whole circuit failed** at tt with gmin and source stepping, although
+  every block converged alone. Raising the DC iteration limit (`itl1=1000`) let it converge. The
+  whole-circuit benches now start from a supply ramp in any case, for the reason given under
+  gs_iface.
+- **Timestep too small in the start-up at -40 C** (drift bench, Q1 of gs_igen a few us after the EN
+  edge). The default abstol of 1 pA is coarse beside the nA currents of this design. With
+  `abstol=1e-14` the run completes at about the same CPU time; `trtol=1 chgtol=1e-16` also works
+  but costs 2.5 times as much.
