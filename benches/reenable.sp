@@ -12,9 +12,9 @@ save v(en) v(clk) v(vdrive)
 tran 50n 340u 0 100n
 wrdata reenable.txt v(en) v(clk)
 
-* EN falls 5 us after the second CLK rise, so entry waits for the CLK fall; EN rises again 5 ns
-* after that fall
-meas tran level find v(vdrive) at=1u
+* EN falls 5 us after the second CLK rise, so entry waits for the CLK fall, and rises again 5 ns
+* after that fall. Measures live in the first run's plot, so the times are kept as variables.
+meas tran level find v(vdrive) at=2u
 let half = level / 2
 meas tran rise2 when v(clk)=$&half rise=2
 meas tran fall2 when v(clk)=$&half fall=2
@@ -23,8 +23,14 @@ let offb = off + 1n
 let on = fall2 + 5n
 let onb = on + 1n
 let stop = on + 200u
-alter @ven[pwl] = [ 0 0 5u 0 5.001u $&level $&off $&level $&offb 0 $&on 0 $&onb $&level ]
-tran 50n $&stop 0 100n
+set level = "$&level"
+set off = "$&off"
+set offb = "$&offb"
+set on = "$&on"
+set onb = "$&onb"
+set stop = "$&stop"
+alter @ven[pwl] = [ 0 0 5u 0 5.001u $level $off $level $offb 0 $on 0 $onb $level ]
+tran 50n $stop 0 100n
 wrdata reenable_late.txt v(en) v(clk)
 .endc
 .end
