@@ -78,7 +78,13 @@ ngspice unless a note says otherwise.
   every block converged alone. Raising the DC iteration limit (`itl1=1000`) let it converge. The
   whole-circuit benches now start from a supply ramp in any case, for the reason given under
   gs_iface.
-- **Timestep too small in the start-up at -40 C** (drift bench, Q1 of gs_igen a few us after the EN
-  edge). The default abstol of 1 pA is coarse beside the nA currents of this design. With
-  `abstol=1e-14` the run completes at about the same CPU time; `trtol=1 chgtol=1e-16` also works
-  but costs 2.5 times as much.
+- **Timestep too small in the whole circuit.** Three cases stopped the whole-circuit runs: the
+  start-up at -40 C (Q1 of gs_igen a few us after the EN edge), the enable path of gs_iface at
+  -40 and -10 C, and Q1 of gs_igen at -40 C at one particular comparator crossing, 158.55 us into
+  the drift run. The last one stopped at the same instant with reltol 3e-5, with device bypass
+  off and with more iterations, while Q1 alone on the same current at -40 C ran cleanly. It is a
+  pivoting problem of the sparse solver, which rejects pivots below 1e-13 where this design has
+  pA conductances: `pivtol=1e-20` (or the KLU solver) clears it. The default abstol of 1 pA and
+  chgtol of 1e-14 C are coarse beside the nA currents here, so the options are
+  `abstol=1e-13 chgtol=1e-15 pivtol=1e-20`. chgtol costs about twice the CPU time, and without it
+  the enable path still stops.
