@@ -9,7 +9,7 @@ Ven en_in 0 pwl(0 0 5u 0 5.001u {vddl} 140u {vddl} 140.001u 0)
 set wr_singlescale
 set wr_vecnames
 save v(en) v(clk) v(xdut.va) v(xdut.vb) i(vvdd) i(vvddl)
-tran 50n 260u 0 100n
+tran 50n 260u 0 20n
 wrdata ipd.txt v(en) v(clk) v(xdut.va) v(xdut.vb) i(vvdd) i(vvddl)
 .endc
 .end

@@ -11,17 +11,17 @@ save v(en) v(clk)
 alterparam vsup = 3.0
 reset
 set temp = 27
-tran 50n 290u 0 100n
+tran 50n 290u 0 20n
 wrdata line_3v0.txt v(en) v(clk)
 alterparam vsup = 3.3
 reset
 set temp = 27
-tran 50n 290u 0 100n
+tran 50n 290u 0 20n
 wrdata line_3v3.txt v(en) v(clk)
 alterparam vsup = 3.6
 reset
 set temp = 27
-tran 50n 290u 0 100n
+tran 50n 290u 0 20n
 wrdata line_3v6.txt v(en) v(clk)
 .endc
 .end

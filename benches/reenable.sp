@@ -9,7 +9,7 @@ Ven en_in 0 pwl(0 0 5u 0 5.001u {vddl} 130u {vddl} 130.001u 0 131u 0 131.001u {v
 set wr_singlescale
 set wr_vecnames
 save v(en) v(clk) v(vdrive)
-tran 50n 340u 0 100n
+tran 50n 340u 0 20n
 wrdata reenable.txt v(en) v(clk)
 
 * EN falls 5 us after the second CLK rise, so entry waits for the CLK fall, and rises again 5 ns
@@ -30,7 +30,7 @@ set on = "$&on"
 set onb = "$&onb"
 set stop = "$&stop"
 alter @ven[pwl] = [ 0 0 5u 0 5.001u $level $off $level $offb 0 $on 0 $onb $level ]
-tran 50n $stop 0 100n
+tran 50n $stop 0 20n
 wrdata reenable_late.txt v(en) v(clk)
 .endc
 .end

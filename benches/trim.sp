@@ -10,15 +10,15 @@ set wr_vecnames
 save v(en) v(clk)
 alterparam code = 0
 reset
-tran 50n 250u 0 100n
+tran 50n 250u 0 20n
 wrdata trim_0.txt v(en) v(clk)
 alterparam code = 64
 reset
-tran 50n 290u 0 100n
+tran 50n 290u 0 20n
 wrdata trim_64.txt v(en) v(clk)
 alterparam code = 127
 reset
-tran 50n 360u 0 100n
+tran 50n 360u 0 20n
 wrdata trim_127.txt v(en) v(clk)
 .endc
 .end

@@ -20,6 +20,25 @@ XMCBP2 clampb phn VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd
 XMCBN1 clampb phb stackb VSS sg13_hv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release
 XMCBN2 stackb phn VSS VSS sg13_hv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release
 
+* trim complements
+* An off trim capacitor has its bottom plate tied to its ramp node instead of left floating, so it
+* holds no charge, takes no negative swing when the bank is clamped, and leaves no node without a
+* DC path.
+XMI6N tb6 trim_hv6 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
+XMI6P tb6 trim_hv6 VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
+XMI5N tb5 trim_hv5 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
+XMI5P tb5 trim_hv5 VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
+XMI4N tb4 trim_hv4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
+XMI4P tb4 trim_hv4 VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
+XMI3N tb3 trim_hv3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
+XMI3P tb3 trim_hv3 VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
+XMI2N tb2 trim_hv2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
+XMI2P tb2 trim_hv2 VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
+XMI1N tb1 trim_hv1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
+XMI1P tb1 trim_hv1 VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
+XMI0N tb0 trim_hv0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
+XMI0P tb0 trim_hv0 VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
+
 * bank A
 XMSA ich ph va VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ little channel charge onto ich
 XMKA va clampa VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.4 kohm, old bank gone in 5 ns
@@ -27,18 +46,25 @@ XCFA va VSS cap_cmim w=6.91u l=6.91u m=95 $ fixed part, 95 units
 XCTA va VSS cap_cmim w=5.31u l=5.31u $ centres code 64 at 32.27 kHz in the whole circuit
 XC6A va a6 cap_cmim w=6.91u l=6.91u m=64 $ unit 72.7 fF
 XMT6A a6 trim_hv6 VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.8 kohm, tau 4 ns with 4.7 pF
+XMR6A a6 tb6 va VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the off plate to the ramp, static
 XC5A va a5 cap_cmim w=6.91u l=6.91u m=32 $ unit 72.7 fF
 XMT5A a5 trim_hv5 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.6 kohm, tau 4 ns with 2.3 pF
+XMR5A a5 tb5 va VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the off plate to the ramp, static
 XC4A va a4 cap_cmim w=6.91u l=6.91u m=16 $ unit 72.7 fF
 XMT4A a4 trim_hv4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tau under 4 ns, minimum leakage
+XMR4A a4 tb4 va VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the off plate to the ramp, static
 XC3A va a3 cap_cmim w=6.91u l=6.91u m=8 $ unit 72.7 fF
 XMT3A a3 trim_hv3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tau under 4 ns, minimum leakage
+XMR3A a3 tb3 va VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the off plate to the ramp, static
 XC2A va a2 cap_cmim w=6.91u l=6.91u m=4 $ unit 72.7 fF
 XMT2A a2 trim_hv2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tau under 4 ns, minimum leakage
+XMR2A a2 tb2 va VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the off plate to the ramp, static
 XC1A va a1 cap_cmim w=6.91u l=6.91u m=2 $ unit 72.7 fF
 XMT1A a1 trim_hv1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tau under 4 ns, minimum leakage
+XMR1A a1 tb1 va VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the off plate to the ramp, static
 XC0A va a0 cap_cmim w=6.91u l=6.91u $ unit 72.7 fF
 XMT0A a0 trim_hv0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tau under 4 ns, minimum leakage
+XMR0A a0 tb0 va VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the off plate to the ramp, static
 
 * bank B
 XMSB ich phb vb VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ little channel charge onto ich
@@ -47,18 +73,25 @@ XCFB vb VSS cap_cmim w=6.91u l=6.91u m=95 $ fixed part, 95 units
 XCTB vb VSS cap_cmim w=5.31u l=5.31u $ centres code 64 at 32.27 kHz in the whole circuit
 XC6B vb b6 cap_cmim w=6.91u l=6.91u m=64 $ unit 72.7 fF
 XMT6B b6 trim_hv6 VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.8 kohm, tau 4 ns with 4.7 pF
+XMR6B b6 tb6 vb VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the off plate to the ramp, static
 XC5B vb b5 cap_cmim w=6.91u l=6.91u m=32 $ unit 72.7 fF
 XMT5B b5 trim_hv5 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.6 kohm, tau 4 ns with 2.3 pF
+XMR5B b5 tb5 vb VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the off plate to the ramp, static
 XC4B vb b4 cap_cmim w=6.91u l=6.91u m=16 $ unit 72.7 fF
 XMT4B b4 trim_hv4 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tau under 4 ns, minimum leakage
+XMR4B b4 tb4 vb VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the off plate to the ramp, static
 XC3B vb b3 cap_cmim w=6.91u l=6.91u m=8 $ unit 72.7 fF
 XMT3B b3 trim_hv3 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tau under 4 ns, minimum leakage
+XMR3B b3 tb3 vb VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the off plate to the ramp, static
 XC2B vb b2 cap_cmim w=6.91u l=6.91u m=4 $ unit 72.7 fF
 XMT2B b2 trim_hv2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tau under 4 ns, minimum leakage
+XMR2B b2 tb2 vb VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the off plate to the ramp, static
 XC1B vb b1 cap_cmim w=6.91u l=6.91u m=2 $ unit 72.7 fF
 XMT1B b1 trim_hv1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tau under 4 ns, minimum leakage
+XMR1B b1 tb1 vb VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the off plate to the ramp, static
 XC0B vb b0 cap_cmim w=6.91u l=6.91u $ unit 72.7 fF
 XMT0B b0 trim_hv0 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tau under 4 ns, minimum leakage
+XMR0B b0 tb0 vb VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ties the off plate to the ramp, static
 
 * wire load: ramp node with top plates and comparator wiring, bottom plates about
 * 1% of their capacitor plus the switch wiring, and the steering node

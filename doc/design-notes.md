@@ -72,7 +72,41 @@ ngspice unless a note says otherwise.
 - **Bench comparisons in `.control`.** ngspice takes `<` and `>` there as redirection, so the decks
   use `lt`, `gt`, `le` and `and`.
 
+- **Up-shifters at the worst supply pair.** The ratioed shifters must flip with VDDL at 1.08 V
+  against cross-coupled loads on 3.6 V at -40 C with slow NMOS and fast PMOS, a pair that no
+  locked corner reaches. The pull-downs are 5/0.6 um and the loads 0.3/4 um. The `shift` bench was
+  run by hand in ngspice with the `mos_sf` sections of the hv and lv corner libraries, res and cap
+  wcs, -40 C and VDD 3.6 V: no output failed at VDDL 1.08, 0.95 and 0.90 V (worst delay 3.1, 3.7
+  and 4.3 ns). One shifter alone stops flipping below about 0.85 V, where the hv NMOS threshold
+  rather than the load ratio sets the limit. Under signoff the same bench forces 3.6 V and 1.08 V
+  at each locked corner.
+- **Power-down waits for a running clock.** A fall of EN is taken at the next fall of ck_hv, so a
+  clock that had stopped with ck_hv low while RST is released would keep the bias on. No case of
+  the present benches stops the clock that way, and no timeout is built in.
+
 ## Whole oscillator
+
+- **Floating trim plates.** With the trim switch off, a capacitor's bottom plate had no DC path and
+  was pushed about 0.5 V below VSS each time its bank was clamped. Besides being bad practice, such
+  nodes left the circuit matrix near singular, and 1 GOhm leakers on them cleared one of the
+  "timestep too small" stops. Each off plate is now tied to its ramp node by a small hv NMOS driven
+  by the complement of its bit, so an off capacitor holds no charge.
+- **Q1 of gs_igen stopped the transient at -40 C** on the tt and ff models, always at a comparator
+  crossing, with qa near 0.72 V. Q1 alone on the same current ran cleanly, and the stop moved but
+  stayed with KLU, trapezoidal integration, a tighter reltol, decoupling of the bias lines, half the
+  current density (Nx=2) and shunt resistors on every node. A maximum time step of 20 ns, against
+  100 ns and 50 ns, ran the -40 C runs of the tt and ff_hot drift benches to the end, so every
+  whole-circuit tran uses it. It roughly doubles the CPU time. The cause inside the simulator was
+  not found.
+
+- **Bias-good released the latch 1 us after EN.** The start-up kick pulls the loop's mirror gate to
+  VSS, and the ibg copy then filled the bias-good MIM in a few hundred ns, so RST fell before the
+  loop had settled. A series PMOS in gs_igen, gated by the kick, now cuts ibg while the kick acts.
+  The loop's settling after the kick still adds charge, and RST falls about 11 us after EN at tt,
+  against 21 us for the nominal ibg; the loop settles within 1 % in under 5 us.
+- **Untrimmed frequency 2.8 % low at code 64** once the block first cuts ran together (TC code 4,
+  real I_ch and Vth, the comparator and latch delay in the loop). C0 went from 97 to 95 units with a
+  smaller centring piece, which put typical at -1.5 %.
 
 - **Operating point of the whole circuit failed** at tt with gmin and source stepping, although
   every block converged alone. Raising the DC iteration limit (`itl1=1000`) let it converge. The
