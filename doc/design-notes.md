@@ -122,3 +122,13 @@ ngspice unless a note says otherwise.
   chgtol of 1e-14 C are coarse beside the nA currents here, so the options are
   `abstol=1e-13 chgtol=1e-15 pivtol=1e-20`. chgtol costs about twice the CPU time, and without it
   the enable path still stops.
+
+- **Ramp start 0.53 mV at ff_hot**, against 0.5 mV (0.43 mV at tt, 0.33 mV at ss_cold), in the
+  whole circuit. The whole circuit reads higher than the block bench with an ideal current source
+  (0.28 mV at ff_hot), and the clamp's on-resistance and release injection grow at ff and 85 C.
+  This is open and listed in `signoff/pending`; the clamp and its release edge are to be resized
+  when the corners are closed.
+- **The line row at ss_cold and ff_hot.** signoff voids a deck that runs at a temperature other
+  than its corner's, and the locked line row holds 27 C without saying so in the row. The row is
+  listed as a tool item, and the same waveforms measured with `benches/clockmeas.tcl` are
+  recorded in `runs/line_27c.md` (0.275 % at ff_hot, the closest to the 0.3 % limit).
