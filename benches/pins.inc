@@ -10,7 +10,7 @@ Vdrive vdrive 0 pwl(0 0 1u {vddl})
 Vload vload 0 pwl(0 0 1u {vddl})
 
 * TC code chosen at typical (runs/tc_sweep.md), trim code 64 untrimmed
-.param tc = 4
+.param tc = 5
 .param code = 64
 
 * static TC and TRIM pins through kit buffers
