@@ -29,7 +29,7 @@ capacitor trim covers more than +/-25 %. The analog core runs on sg13_hv devices
 | VDDL | | logic and output supply, 1.08 to 1.32 V |
 | VSS | | ground |
 | EN | VDDL | high runs the clock; low powers down after the next fall of CLK |
-| TC2..TC0 | VDDL | PTAT weighting, set once by design (code 4) |
+| TC2..TC0 | VDDL | PTAT weighting, set once by design (code 5) |
 | TRIM6..TRIM0 | VDDL | capacitor trim; a higher code lowers f, code 64 is untrimmed |
 | CLK | VDDL | 32.768 kHz output, low in power-down |
 
@@ -38,27 +38,25 @@ capacitor trim covers more than +/-25 %. The analog core runs on sg13_hv devices
 Every row of the specification's lock, with its limit and the figure that `signoff run` printed
 for it. Every figure comes from the schematic, since no block is drawn yet.
 
-The run is `.ci/run` in a fresh clone of commit 4e12064 on this machine (8 cores, 36.7 min of
-wall time). Its `signoff run` ended SIGNOFF FAIL: besides the items that were pending then, the
-line, ramp_start, npn and shift rows failed. line and ramp_start now stand in `signoff/pending`,
-and npn and shift give the reason that their rows lacked. The worst corner is named. TC code 4,
-trim code 64.
+The run is `.ci/run` in a fresh clone of commit 68941d0 on this machine (8 cores, 28.2 min of
+wall time). Its `signoff run` ended SIGNOFF OPEN: everything that failed stands in
+`signoff/pending`. The worst corner is named. TC code 5, trim code 64.
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
-| osc_tt (f error, typical) | -3 to +3 % | -1.62 % | tt | schematic |
-| osc (f error, every corner) | -25 to +25 % | -18.43 % to +20.85 % | ss_cold, ff_hot | schematic |
+| osc_tt (f error, typical) | -3 to +3 % | -0.65 % | tt | schematic |
+| osc (f error, every corner) | -25 to +25 % | -17.81 % to +22.35 % | ss_cold, ff_hot | schematic |
 | trim (reach, least side) | at least 25 % | 27.22 % (down; up is 61.9 %) | ff_hot | schematic |
-| drift, -40 to 85 C | at most 1.5 % | 0.304 % (0.254 tt, 0.179 ff_hot) | ss_cold | schematic; the row asks for gs_igen extracted, which is not drawn yet |
-| line, 3.0 to 3.6 V at 27 C | at most 0.3 % | 0.206 % at tt; 0.160 % and 0.275 % from the same runs measured outside signoff | ff_hot | schematic; pending (`tool:`) at ss_cold and ff_hot |
-| wake | at most 150 us | 73.97 us | ss_cold | schematic |
-| ipd, 85 C, ff, 3.6 V | at most 50 nA | 2.30 nA (VDD 2.05, VDDL 0.25) | ff_hot | schematic |
+| drift, -40 to 85 C | at most 1.5 % | 0.188 % (0.154 tt, 0.111 ss_cold) | ff_hot | schematic; the row asks for gs_igen extracted, which is not drawn yet |
+| line, 3.0 to 3.6 V at 27 C | at most 0.3 % | 0.214 % at tt; 0.168 % and 0.282 % from the same runs measured outside signoff (`runs/line_27c.md`) | ff_hot | schematic; pending (`tool:`) at ss_cold and ff_hot |
+| wake | at most 150 us | 73.58 us | ss_cold | schematic |
+| ipd, 85 C, ff, 3.6 V | at most 50 nA | 2.29 nA (VDD 2.04, VDDL 0.25) | ff_hot | schematic |
 | iactive | at most 10 uA | 4.55 uA | tt | schematic |
-| untrim, 3 sigma of 30 seeds | -6 to +6 % | -3.00 % to -0.09 % | tt | schematic |
+| untrim, 3 sigma of 30 seeds | -6 to +6 % | -2.12 % to +0.97 % | tt | schematic |
 | cal (after calibration) | -0.5 to +0.5 % | not built | | model, pending |
 | model_agree | at most 0.5 % | not built | | model, pending |
-| drift_stretch | at most 0.75 % | 0.304 % | ss_cold | schematic |
-| ipd_stretch | at most 10 nA | 2.30 nA | ff_hot | schematic |
+| drift_stretch | at most 0.75 % | 0.188 % | ff_hot | schematic |
+| ipd_stretch | at most 10 nA | 2.29 nA | ff_hot | schematic |
 | startup | at most 100 us | 5.23 us | ss_cold | schematic, gs_igen alone |
 | stab (loop margin) | at least 3 dB | 5.88 dB | ss_cold | schematic, gs_igen alone |
 | logic, logic_reset | 0 | not built | | pending |
@@ -68,21 +66,20 @@ The project's own rows, from the design review, in the same run:
 
 | row | limit | figure | worst corner |
 |---|---|---|---|
-| ramp_start | at most 0.5 mV | 0.528 mV (pending) | ff_hot |
-| pd_entry_pulse (shortest CLK high pulse / T/2) | at least 0.4 | 0.99997 | tt |
+| ramp_start | at most 0.5 mV | 0.521 mV (pending) | ff_hot |
+| pd_entry_pulse (shortest CLK high pulse / T/2) | at least 0.4 | 0.99995 | tt |
 | pd_entry_stops | 0 | 0 | all |
 | pd_level | at most 10 mV | 0.0007 mV | ff_hot |
-| reenable (1 us power-down) | at most 150 us | 60.2 us | ss_cold |
-| reenable_late | at most 150 us | 74.1 us | ss_cold |
+| reenable (1 us power-down) | at most 150 us | 59.0 us | ss_cold |
+| reenable_late | at most 150 us | 73.7 us | ss_cold |
 | comp_delay | at most 300 ns | 199.2 ns | ss_cold |
 | comp_delay_temp | at most 30 ns | 13.9 ns | ff_hot |
 | npn_dvbe | at most 2 % | 1.51 % | ss_cold |
 | npn_dvbe_dt | -2.0 to -1.2 mV/K | -1.44 to -1.48 mV/K | |
 | shift | 0 | 0 | all |
 
-The npn and shift rows were voided in that run because their decks do not use {vdd}; each now
-gives the reason in its row, and the figures above come from a later `signoff run` of those two
-benches alone. The planted fault (`tests/faults/startup_open.patch`) was caught by `startup`.
+The planted fault (`tests/faults/startup_open.patch`) was caught by `startup`. One simulated
+period of the whole circuit costs 18.9 CPU-s at tt (`runs/cost.md`), over the 7 CPU-s budget.
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
 which CI prints.

@@ -123,7 +123,7 @@ ngspice unless a note says otherwise.
   `abstol=1e-13 chgtol=1e-15 pivtol=1e-20`. chgtol costs about twice the CPU time, and without it
   the enable path still stops.
 
-- **Ramp start 0.53 mV at ff_hot**, against 0.5 mV (0.43 mV at tt, 0.33 mV at ss_cold), in the
+- **Ramp start 0.52 mV at ff_hot**, against 0.5 mV (0.42 mV at tt, 0.33 mV at ss_cold), in the
   whole circuit. The whole circuit reads higher than the block bench with an ideal current source
   (0.28 mV at ff_hot), and the clamp's on-resistance and release injection grow at ff and 85 C.
   This is open and listed in `signoff/pending`; the clamp and its release edge are to be resized
@@ -131,4 +131,15 @@ ngspice unless a note says otherwise.
 - **The line row at ss_cold and ff_hot.** signoff voids a deck that runs at a temperature other
   than its corner's, and the locked line row holds 27 C without saying so in the row. The row is
   listed as a tool item, and the same waveforms measured with `benches/clockmeas.tcl` are
-  recorded in `runs/line_27c.md` (0.275 % at ff_hot, the closest to the 0.3 % limit).
+  recorded in `runs/line_27c.md` (0.282 % at ff_hot, the closest to the 0.3 % limit).
+- **TC code moved from 4 to 5 in the whole circuit.** The block bench of gs_igen, which follows
+  I_ch / Vth alone, found code 4 best at every corner (0.006 % at tt). In the whole circuit the
+  comparator and latch delay shortens as the temperature rises, which the ratio does not see, and
+  the `drift` sweep at tt (`runs/tc_sweep.md`) puts code 5 best at 0.154 %, against 0.254 % for
+  code 4. The benches' default is code 5.
+- **Simulation cost over its budget.** With the 20 ns step limit and the tolerances above, one
+  simulated period of the whole circuit costs 18.9 CPU-s at tt (`runs/cost.md`), against the
+  7 CPU-s budget. CI still finished in 28.2 min on 8 cores, because signoff runs the benches in
+  parallel. On a 2-core machine it would take about two hours, which is over CI's limit, so the
+  cost has to come down before the corners are closed: the 20 ns limit is the first thing to
+  revisit, once the cause of the Q1 stops is known.
