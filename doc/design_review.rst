@@ -34,8 +34,8 @@ First round
      - high
      - Steer into the new bank while it is still clamped, open the old steering, then release the
        new bank and clamp the old one (``gs_latch`` phases, clamps decoded in ``gs_cap``).
-     - ``osc.ramp_start_mv`` below 0.5 mV at every corner (0.52 mV at ff_hot, open in
-       ``signoff/pending``); ``line``; ``model_agree`` once the model exists.
+     - ``osc.ramp_start_mv`` below 0.5 mV at every corner (0.52 mV at ff_hot on the schematic in the CI run of
+       commit 68941d0, open in ``signoff/pending``); ``line``; ``model_agree`` once the model exists.
    * - DR3
      - Untrimmed frequency at ff_hot reaches +25.7 % when typical sits anywhere in its window.
      - medium

@@ -1,7 +1,10 @@
 # Design notes
 
-Each design failure met on the way, with its cause and its fix. Figures are from schematic runs in
-ngspice unless a note says otherwise.
+Each design failure met on the way, with its cause and its fix. Every figure comes from the
+schematic. Figures of a single block come from `signoff sim` runs of that block's bench while it
+was designed, at the corner named. Whole-circuit figures that were met while debugging come from
+`signoff sim` runs of the named bench, and the ramp start, line and cost figures come from the CI
+run of commit 68941d0 and from `make cost`.
 
 ## gs_igen
 
