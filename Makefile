@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: osc sim test check signoff pending tc-sweep cost clean
+.PHONY: osc sim test check signoff pending layout rules tc-sweep cost timestep drift-mc crossings clean
 
 # the whole oscillator at typical, with its figures
 osc:
@@ -20,7 +20,7 @@ test:
 	tclsh tests/all.tcl
 
 # the whole check that CI runs
-check: test signoff pending
+check: test layout rules signoff pending
 
 signoff:
 	@set -e; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
@@ -37,9 +37,33 @@ tc-sweep:
 	signoff sim $(CONFIG) drift --corner tt --at tc=0,1,2,3,4,5,6,7
 	tclsh runs/tc_sweep.tcl build/signoff/gumsleep.sim.drift/spec/drift > runs/tc_sweep.md
 
-# CPU seconds of one simulated period of the whole circuit, recorded in runs/cost.md
+# CPU time of every whole-circuit deck at each corner, recorded in runs/cost.md
 cost:
 	tclsh runs/cost.tcl > runs/cost.md
 
+# f against the step cap at typical, slow-cold and fast-cold, recorded in runs/timestep.md
+timestep:
+	tclsh runs/timestep.tcl > runs/timestep.md
+
+# drift at typical over 10 fixed mismatch seeds, recorded in runs/drift_mc.md
+drift-mc:
+	tclsh runs/drift_mc.tcl > runs/drift_mc.md
+
+# each block's shortest bench at the crossings of the ranges, outside CI, recorded in
+# runs/crossings.md; make crossings JOBS=2 runs fewer at a time than the default 3
+crossings:
+	tclsh runs/crossings.tcl $(JOBS)
+
 clean:
 	rm -rf build
+
+# gs_igen drawn in Magic, with EXTBlock then added over its rppd units
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/gs_igen.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gs_igen.tcl < /dev/null > build/layout/magic.log 2>&1
+	tclsh layout/extblock.tcl build/layout/gs_igen.gds
+
+# LU.b and wide-metal spacing of the drawn gs_igen, measured by our own script
+rules:
+	tclsh layout/rules.tcl build/layout/gs_igen.gds gs_igen

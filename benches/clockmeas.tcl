@@ -1,6 +1,6 @@
 # Clock figures from the waveforms that the oscillator benches write with wrdata.
 #
-# usage: tclsh benches/clockmeas.tcl MODE   (osc trim drift line ipd runt reenable)
+# usage: tclsh benches/clockmeas.tcl MODE   (osc trim drift line ipd runt reenable stopped)
 # The files are read from $SIGNOFF_DIR; logic levels are judged at half of $SIGNOFF_VDDL.
 # Every figure is printed as "name = number"; anything missing or unreadable exits 1.
 
@@ -236,8 +236,10 @@ proc clockmeas::drift {dir} {
     set files [lsort [glob -nocomplain -directory $dir drift_*.txt]]
     set temps {}
     foreach path $files {
-        regexp {drift_(m?)([0-9]+)\.txt$} [file tail $path] -> minus degrees
-        lappend temps [expr {$minus eq "m" ? -$degrees : $degrees}]
+        if {![regexp {^drift_(-?[0-9]+)\.txt$} [file tail $path] -> degrees]} {
+            fail "$path is not named drift_TEMP.txt"
+        }
+        lappend temps $degrees
     }
     foreach needed {-40 27 85} {
         if {$needed ni $temps} { fail "no drift run at $needed C" }
@@ -255,7 +257,7 @@ proc clockmeas::drift {dir} {
 
 proc clockmeas::line {dir} {
     set files {}
-    foreach name {line_3v0.txt line_3v3.txt line_3v6.txt} { lappend files [file join $dir $name] }
+    foreach name {line_3.0.txt line_3.3.txt line_3.6.txt} { lappend files [file join $dir $name] }
     lassign [spread $files] worst
     emit line_pct $worst
 }
@@ -324,8 +326,35 @@ proc clockmeas::reenable {dir} {
     emit late_wake_us [expr {$wake_time * 1e6}]
 }
 
+# Power-down with the clock held from outside: supply current and CLK over the 10 us that end
+# 100 us after EN fell, the worst of the runs stopped_1.txt and stopped_2.txt
+proc clockmeas::stopped {dir} {
+    set level [threshold]
+    set current 0.0
+    set highest 0.0
+    foreach run {1 2} {
+        set table [read_table [file join $dir stopped_$run.txt]]
+        set time [column $table time]
+        set off [crossings $time [column $table v(en)] $level fall]
+        if {[llength $off] != 1} { fail "stopped_$run.txt: EN falls [llength $off] times, not once" }
+        set to [expr {[lindex $off 0] + 100e-6}]
+        set from [expr {$to - 10e-6}]
+        set drawn [expr {-[mean $time [column $table i(vvdd)] $from $to] - [mean $time [column $table i(vvddl)] $from $to]}]
+        set current [expr {max($current, $drawn)}]
+        set clock [column $table v(clk)]
+        foreach t [list $from $to] {
+            set highest [expr {max($highest, abs([at $time $clock $t]))}]
+        }
+        foreach t $time v $clock {
+            if {$t >= $from && $t <= $to} { set highest [expr {max($highest, abs($v))}] }
+        }
+    }
+    emit stopped_ipd_na [expr {$current * 1e9}]
+    emit stopped_clk_mv [expr {$highest * 1e3}]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "clockmeas.tcl"} {
-    set modes {osc trim drift line ipd runt reenable}
+    set modes {osc trim drift line ipd runt reenable stopped}
     if {[llength $argv] != 1 || [lindex $argv 0] ni $modes} {
         puts stderr "usage: tclsh benches/clockmeas.tcl ([join $modes |])"
         exit 2

@@ -8,20 +8,27 @@ Ven en_in 0 pwl(0 0 5u 0 5.001u {vddl})
 set wr_singlescale
 set wr_vecnames
 save v(en) v(clk)
-set temp = -40
-tran 50n 290u 0 20n
-wrdata drift_m40.txt v(en) v(clk)
-set temp = -10
-tran 50n 290u 0 20n
-wrdata drift_m10.txt v(en) v(clk)
-set temp = 27
-tran 50n 290u 0 20n
-wrdata drift_27.txt v(en) v(clk)
-set temp = 55
-tran 50n 290u 0 20n
-wrdata drift_55.txt v(en) v(clk)
-set temp = 85
-tran 50n 290u 0 20n
-wrdata drift_85.txt v(en) v(clk)
+let supply = @vvddl[pwl]
+let half = supply[3] / 2
+let cap = @vstepcap[dc]
+
+* each temperature runs to the fifth CLK rise after EN
+foreach celsius -40 -10 27 55 85
+  set temp = $celsius
+  stop when v(clk) gt $&half
+  tran 50n 600u 0 $&cap
+  let rises = 1
+  while rises lt 5
+    delete all
+    stop when v(clk) lt $&half
+    resume
+    delete all
+    stop when v(clk) gt $&half
+    resume
+    let rises = rises + 1
+  end
+  delete all
+  wrdata drift_{$celsius}.txt v(en) v(clk)
+end
 .endc
 .end

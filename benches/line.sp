@@ -1,4 +1,4 @@
-* gumsleep frequency against VDD at 27 C
+* gumsleep frequency against VDD
 .include spice/gumsleep.sp
 .include benches/pins.inc
 
@@ -8,20 +8,28 @@ Ven en_in 0 pwl(0 0 5u 0 5.001u {vddl})
 set wr_singlescale
 set wr_vecnames
 save v(en) v(clk)
-alterparam vsup = 3.0
-reset
-set temp = 27
-tran 50n 290u 0 20n
-wrdata line_3v0.txt v(en) v(clk)
-alterparam vsup = 3.3
-reset
-set temp = 27
-tran 50n 290u 0 20n
-wrdata line_3v3.txt v(en) v(clk)
-alterparam vsup = 3.6
-reset
-set temp = 27
-tran 50n 290u 0 20n
-wrdata line_3v6.txt v(en) v(clk)
+let supply = @vvddl[pwl]
+let half = supply[3] / 2
+let cap = @vstepcap[dc]
+
+* each supply runs to the fifth CLK rise after EN
+foreach vsup 3.0 3.3 3.6
+  alterparam vsup = $vsup
+  reset
+  stop when v(clk) gt $&half
+  tran 50n 600u 0 $&cap
+  let rises = 1
+  while rises lt 5
+    delete all
+    stop when v(clk) lt $&half
+    resume
+    delete all
+    stop when v(clk) gt $&half
+    resume
+    let rises = rises + 1
+  end
+  delete all
+  wrdata line_{$vsup}.txt v(en) v(clk)
+end
 .endc
 .end

@@ -9,6 +9,10 @@ Vvddl vddl 0 pwl(0 0 1u {vddl})
 Vdrive vdrive 0 pwl(0 0 1u {vddl})
 Vload vload 0 pwl(0 0 1u {vddl})
 
+* Step cap of the benches' transients, read back by their control blocks (runs/timestep.md)
+.param stepcap = 40n
+Vstepcap stepcap 0 {stepcap}
+
 * TC code chosen at typical (runs/tc_sweep.md), trim code 64 untrimmed
 .param tc = 5
 .param code = 64

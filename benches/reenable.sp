@@ -9,7 +9,24 @@ Ven en_in 0 pwl(0 0 5u 0 5.001u {vddl} 130u {vddl} 130.001u 0 131u 0 131.001u {v
 set wr_singlescale
 set wr_vecnames
 save v(en) v(clk) v(vdrive)
-tran 50n 340u 0 20n
+let supply = @vvddl[pwl]
+let half = supply[3] / 2
+let cap = @vstepcap[dc]
+
+* past the second EN rise, then to the fifth CLK rise after it
+stop when time gt 131.5u
+tran 50n 800u 0 $&cap
+let rises = 0
+while rises lt 5
+  delete all
+  stop when v(clk) lt $&half
+  resume
+  delete all
+  stop when v(clk) gt $&half
+  resume
+  let rises = rises + 1
+end
+delete all
 wrdata reenable.txt v(en) v(clk)
 
 * EN falls 5 us after the second CLK rise, so entry waits for the CLK fall, and rises again 5 ns
@@ -30,7 +47,19 @@ set on = "$&on"
 set onb = "$&onb"
 set stop = "$&stop"
 alter @ven[pwl] = [ 0 0 5u 0 5.001u $level $off $level $offb 0 $on 0 $onb $level ]
-tran 50n $stop 0 20n
+stop when time gt $on
+tran 50n $stop 0 $&cap
+let rises = 0
+while rises lt 5
+  delete all
+  stop when v(clk) lt $&half
+  resume
+  delete all
+  stop when v(clk) gt $&half
+  resume
+  let rises = rises + 1
+end
+delete all
 wrdata reenable_late.txt v(en) v(clk)
 .endc
 .end

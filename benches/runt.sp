@@ -8,7 +8,24 @@ Ven en_in 0 pwl(0 0 5u 0 5.001u {vddl})
 set wr_singlescale
 set wr_vecnames
 save v(en) v(clk) v(vdrive)
-tran 50n 175u 0 20n
+let supply = @vvddl[pwl]
+let half = supply[3] / 2
+let cap = @vstepcap[dc]
+
+* base run to the third CLK rise after EN
+stop when v(clk) gt $&half
+tran 50n 600u 0 $&cap
+let rises = 1
+while rises lt 3
+  delete all
+  stop when v(clk) lt $&half
+  resume
+  delete all
+  stop when v(clk) gt $&half
+  resume
+  let rises = rises + 1
+end
+delete all
 wrdata runt_base.txt v(en) v(clk)
 
 * EN falls relative to the first CLK rise of the base run. Measures live in the base run's plot,
@@ -38,19 +55,19 @@ set fall_p100 = "$&fall"
 set done_p100 = "$&done"
 
 alter @ven[pwl] = [ 0 0 5u 0 5.001u $level $fall_m20 $level $done_m20 0 ]
-tran 50n $stop 0 20n
+tran 50n $stop 0 $&cap
 wrdata runt_m20n.txt v(en) v(clk)
 
 alter @ven[pwl] = [ 0 0 5u 0 5.001u $level $fall_m5 $level $done_m5 0 ]
-tran 50n $stop 0 20n
+tran 50n $stop 0 $&cap
 wrdata runt_m5n.txt v(en) v(clk)
 
 alter @ven[pwl] = [ 0 0 5u 0 5.001u $level $fall_p5 $level $done_p5 0 ]
-tran 50n $stop 0 20n
+tran 50n $stop 0 $&cap
 wrdata runt_p5n.txt v(en) v(clk)
 
 alter @ven[pwl] = [ 0 0 5u 0 5.001u $level $fall_p100 $level $done_p100 0 ]
-tran 50n $stop 0 20n
+tran 50n $stop 0 $&cap
 wrdata runt_p100n.txt v(en) v(clk)
 .endc
 .end

@@ -166,16 +166,18 @@ XMs_2pb sfb set s2 VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u p
 
 * Set and clear
 * set = ens and dis and rst: a rise of EN passes at once, but only after the bias-good node
-* has been fully discharged and the latch reset. clr = rst and not ens.
+* has been fully discharged and the latch reset. clr = (rst or timeout) and not ens.
 XMst_na set ensb VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
 XMst_nb set disb VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
 XMst_nc set rstb VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
 XMst_pa st1 ensb VDD VDD sg13_hv_pmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ three in series
 XMst_pb st2 disb st1 VDD sg13_hv_pmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ three in series
 XMst_pc set rstb st2 VDD sg13_hv_pmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ three in series
-XMcl_na clr rstb VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+XMcl_na clr rstb cl2 VSS sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ two in series
+XMcl_nc cl2 tob VSS VSS sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ two in series
 XMcl_nb clr ens VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
 XMcl_pa cl1 rstb VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
+XMcl_pc cl1 tob VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
 XMcl_pb clr ens cl1 VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
 
 * Enable outputs
@@ -187,14 +189,37 @@ Xwen en_hv VSS cparasitic c=30f
 Xwenb enb_hv VSS cparasitic c=30f
 
 * Bias-good
-XCbg ibg VSS cap_cmim w=32u l=32u  $ sets the 21 us delay with 0.1 uA
-XMbg_dis ibg enb_hv VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ below 50 mV well before the hold ends
+XCbg bg VSS cap_cmim w=32u l=32u  $ sets the 21 us delay with 0.1 uA
+XMbg_dis bg enb_hv VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ below 50 mV well before the hold ends
+XMbg_ser bg wait ibg VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drop under 0.1 V at 0.1 uA
+
+* Entry timeout
+* While EN is low and the internal enable still waits for a fall of ck_hv, the bias-good
+* current is steered from bg (which holds its charge) into a mirror that discharges the timer
+* node. A stopped clock would otherwise hold the bias on for good, so after about 1.5 T the
+* timer clears the enable flop by itself.
+XMw_na wait ens VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+XMw_nb wait enb_hv VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+XMw_pa w1 ens VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
+XMw_pb wait enb_hv w1 VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
+XMw_n2 waitb wait VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+XMw_p2 waitb wait VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
+XMt_sw tref waitb ibg VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ steers ibg while waiting
+XMt_ref tref tref VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ I_P/2 diode
+XMt_off tref waitb VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ holds the mirror off
+XMt_out tmr tref VSS VSS sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ a quarter of the diode, about 25 nA
+XMt_pre tmr wait VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ recharges the timer at once
+XCt tmr VSS cap_cmim w=21u l=21u  $ 0.66 pF, VDD/2 in about 45 us at tt
+XMt_i1n tm1 tmr VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long: slow input edge
+XMt_i1p tm1 tmr VDD VDD sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long: slow input edge
+XMt_i2n tob tm1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+XMt_i2p tob tm1 VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
 
 * Reset detector
 * The first inverter sees the 67 mV/us ramp during wake, so both devices are long to keep the
 * crowbar current small. Equal sizes put the threshold near 1.3 V.
-XMr1_n r1 ibg VSS VSS sg13_hv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ threshold and crowbar limit
-XMr1_p r1 ibg VDD VDD sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ threshold and crowbar limit
+XMr1_n r1 bg VSS VSS sg13_hv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ threshold and crowbar limit
+XMr1_p r1 bg VDD VDD sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ threshold and crowbar limit
 XMr2_n rstb r1 VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long: slow input edge
 XMr2_p rstb r1 VDD VDD sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long: slow input edge
 XMr3_n rst rstb VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives the latch reset
@@ -202,12 +227,12 @@ XMr3_p rst rstb VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2
 Xwrst rst VSS cparasitic c=20f
 
 * Discharged detector
-* dis = not(ibg or en_hv), with a strong NMOS and a weak PMOS, so dis rises only once ibg is
+* dis = not(bg or en_hv), with a strong NMOS and a weak PMOS, so dis rises only once bg is
 * below about one NMOS threshold. Gating by en_hv keeps it off during wake.
-XMd_na dis ibg VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ strong: low threshold
+XMd_na dis bg VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ strong: low threshold
 XMd_nb dis en_hv VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
 XMd_pa d1 en_hv VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
-XMd_pb dis ibg d1 VDD sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak: low threshold
+XMd_pb dis bg d1 VDD sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak: low threshold
 XMd_n2 disb dis VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
 XMd_p2 disb dis VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
 

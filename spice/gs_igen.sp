@@ -88,8 +88,12 @@ XCTH vth VSS cap_cmim w=26u l=26u                                               
 * ionisation adds 0.05 % to I_ch at ff_hot and moves it with the ramp voltage.
 XMOC sum vgc VDD VDD sg13_hv_pmos w=24u l=12u as=8.16p ad=8.16p ps=48.68u pd=48.68u  $ copy of MDC
 XL0 l0 vgp VDD VDD sg13_hv_pmos w=0.5u l=34u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=1   $ unit about I_P/58, TC step near 50 ppm/K
-XL1 l1 vgp VDD VDD sg13_hv_pmos w=0.5u l=34u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=2   $ two units
-XL2 l2 vgp VDD VDD sg13_hv_pmos w=0.5u l=34u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=4   $ four units
+XL1a l1 vgp VDD VDD sg13_hv_pmos w=0.5u l=34u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ two units
+XL1b l1 vgp VDD VDD sg13_hv_pmos w=0.5u l=34u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XL2a l2 vgp VDD VDD sg13_hv_pmos w=0.5u l=34u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ four units
+XL2b l2 vgp VDD VDD sg13_hv_pmos w=0.5u l=34u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XL2c l2 vgp VDD VDD sg13_hv_pmos w=0.5u l=34u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XL2d l2 vgp VDD VDD sg13_hv_pmos w=0.5u l=34u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS0 sum tcb0 l0 VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ switch, drop negligible at nA
 XS1 sum tcb1 l1 VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS2 sum tcb2 l2 VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -145,16 +149,5 @@ XPD2 vgc en_hv VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.
 XPD3 vcp en_hv VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XND1 vgn enb_hv VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XND2 vbn enb_hv VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* Estimated wire loads
-XW1 vgp VSS cparasitic c=20f
-XW2 vgc VSS cparasitic c=15f
-XW3 vcp VSS cparasitic c=20f
-XW4 vgn VSS cparasitic c=15f
-XW5 vbn VSS cparasitic c=15f
-XW6 vth VSS cparasitic c=15f
-XW7 rc VSS cparasitic c=10f
-XW8 pb VSS cparasitic c=10f
-XW9 sum VSS cparasitic c=10f
 
 .ends gs_igen

@@ -188,6 +188,69 @@ test runt-late-rise {a clock that keeps running after EN fell is counted} -body 
     set late
 } -result 3
 
+# EN falls at 100 us; the supply draws 5 uA before 150 us and the given current after it
+proc write_stopped {path after_amps {clk_after 0.0} {end 205e-6}} {
+    set channel [open $path w]
+    puts $channel "time v(en) v(clk) i(vvdd) i(vvddl)"
+    foreach t [list 0 5e-6 5.001e-6 100e-6 100.001e-6 150e-6 150.001e-6 $end] {
+        set enable [expr {$t >= 5.001e-6 && $t < 100.001e-6 ? 1.2 : 0.0}]
+        set drawn [expr {$t > 150e-6 ? $after_amps : 5e-6}]
+        set clock [expr {$t > 150e-6 ? $clk_after : 1.2}]
+        puts $channel [format "%.12e %g %g %g %g" $t $enable $clock [expr {-0.75 * $drawn}] [expr {-0.25 * $drawn}]]
+    }
+    close $channel
+}
+
+test stopped-both-orders {the worse of the two held-clock runs is reported, in either order} -body {
+    set results {}
+    foreach {first second} {3e-9 7e-9 7e-9 3e-9} {
+        set dir [scratch]
+        write_stopped [file join $dir stopped_1.txt] $first
+        write_stopped [file join $dir stopped_2.txt] $second 0.02
+        set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script stopped]
+        regexp {stopped_ipd_na = ([0-9.e+-]+)\nstopped_clk_mv = ([0-9.e+-]+)} $out -> current level
+        lappend results [format %.2f $current] [format %.1f $level]
+    }
+    set results
+} -result {7.00 20.0 7.00 20.0}
+
+test stopped-still-running {a run whose supply current never falls reports it} -body {
+    set dir [scratch]
+    write_stopped [file join $dir stopped_1.txt] 5e-6
+    write_stopped [file join $dir stopped_2.txt] 2e-9
+    set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script stopped]
+    regexp {stopped_ipd_na = ([0-9.e+-]+)} $out -> current
+    format %.0f $current
+} -result 5000
+
+test stopped-too-short {a run that ends before 100 us after EN fell fails} -body {
+    set dir [scratch]
+    write_stopped [file join $dir stopped_1.txt] 3e-9 0.0 180e-6
+    write_stopped [file join $dir stopped_2.txt] 3e-9
+    clockmeas::stopped $dir
+} -returnCodes error -match glob -result {*outside the run*}
+
+test drift-known-answer {drift is the largest change from 27 C, with the sign kept per temperature} -body {
+    set dir [scratch]
+    foreach celsius {-40 27 85} period {30.3e-6 30e-6 29.85e-6} {
+        write_clock [file join $dir drift_$celsius.txt] [edges_from 10e-6 [lrepeat 5 $period]] 1e-6 1e-6 0
+    }
+    set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script drift]
+    set figures {}
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $out] {
+        lappend figures $name [format %.3f $value]
+    }
+    set figures
+} -result {drift_at_m40_pct -0.990 drift_at_27_pct 0.000 drift_at_85_pct 0.503 drift_pct 0.990}
+
+test drift-missing-end {a drift run without 85 C fails} -body {
+    set dir [scratch]
+    foreach celsius {-40 27} {
+        write_clock [file join $dir drift_$celsius.txt] [edges_from 10e-6 [lrepeat 5 30e-6]] 1e-6 1e-6 0
+    }
+    clockmeas::drift $dir
+} -returnCodes error -match glob -result {*no drift run at 85 C*}
+
 test missing-file {a missing waveform fails} -body {
     set dir [scratch]
     exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 SIGNOFF_VDD=3.3 tclsh $::script osc

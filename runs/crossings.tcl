@@ -1,0 +1,477 @@
+# Runs each block's shortest bench at the crossings of runs/crossings.toml and writes runs/crossings.md.
+# usage: tclsh runs/crossings.tcl ?JOBS?   (JOBS runs at a time, 3 by default)
+
+set jobs 3
+if {[llength $argv] > 1 || ([llength $argv] == 1
+        && (![string is integer -strict [lindex $argv 0]] || [lindex $argv 0] < 1))} {
+    puts stderr "usage: tclsh runs/crossings.tcl ?JOBS?"
+    exit 2
+}
+if {[llength $argv] == 1} { set jobs [lindex $argv 0] }
+cd [file dirname [file dirname [file normalize [info script]]]]
+
+set config runs/crossings.toml
+set record runs/crossings.md
+set reference signoff/gumsleep.toml
+set originals [list signoff/gumsleep.limits.toml $reference]
+
+# crossings of each bench, longest runs first
+set generic {ss_cold_typ ff_hot_3v0 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot}
+set kit_corners {tt_27 ss_27 ff_27 sf_27 fs_27}
+set plan [list \
+    line $kit_corners \
+    osc [concat $generic {ss_cold_3v6 ff_hot_3v6}] \
+    iface $generic \
+    core $generic \
+    shift [concat $generic $kit_corners {sf_cold sf_hot fs_cold fs_hot}] \
+    comp $generic \
+    startup $generic \
+    stab $generic \
+    npn $generic]
+
+# benches in the order of the record
+set blocks {
+    startup "gs_igen"
+    stab "gs_igen"
+    npn "the npn pair of gs_igen"
+    comp "gs_comp loaded by gs_latch"
+    core "gs_cap, gs_latch and both comparators"
+    shift "gs_iface up-shifters"
+    iface "gs_iface"
+    line "whole oscillator"
+    osc "whole oscillator"
+}
+
+# ---- Configuration tables ---------------------------------------------------------------------
+
+# Reads the [KIND] or [[KIND]] tables of a signoff file as dicts of raw values. It knows only the
+# flat key = value lines that these files use.
+proc read_tables {path kind} {
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set tables {}
+    set inside 0
+    set current {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {[string index $line 0] eq "\["} {
+            if {$inside} { lappend tables $current }
+            set inside [expr {$line in [list "\[$kind\]" "\[\[$kind\]\]"]}]
+            set current {}
+            continue
+        }
+        if {!$inside} { continue }
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key value]} {
+            error "$path: cannot read '$line'"
+        }
+        if {[regexp {^"([^"]*)"} $value -> text]} {
+            set value $text
+        } else {
+            regsub {\s+#.*$} $value {} value
+        }
+        dict set current $key $value
+    }
+    if {$inside} { lappend tables $current }
+    return $tables
+}
+
+proc same_value {a b} {
+    if {[string is double -strict $a] && [string is double -strict $b]} { return [expr {$a == $b}] }
+    return [expr {$a eq $b}]
+}
+
+# Rows copied into the configuration must still match their originals, and every original row on a
+# bench run here must have its copy. Rows held to named corners (typical) are not judged here.
+proc check_rows {config originals benches} {
+    set problems {}
+    set copies [read_tables $config spec]
+    set sources {}
+    foreach path $originals {
+        foreach row [read_tables $path spec] { lappend sources [list $path $row] }
+    }
+    foreach copy $copies {
+        set name [dict get $copy name]
+        set found 0
+        foreach source $sources {
+            lassign $source path row
+            if {[dict get $row name] ne $name} { continue }
+            set found 1
+            foreach key {figure min max} {
+                set here [expr {[dict exists $copy $key] ? [dict get $copy $key] : "none"}]
+                set there [expr {[dict exists $row $key] ? [dict get $row $key] : "none"}]
+                if {![same_value $here $there]} {
+                    lappend problems "$name has $key $here in $config but $there in $path."
+                }
+            }
+        }
+        if {!$found} { lappend problems "$name of $config has no original in [join $originals { or }]." }
+    }
+    set copied {}
+    foreach copy $copies { lappend copied [dict get $copy name] }
+    foreach source $sources {
+        lassign $source path row
+        set bench [lindex [split [dict get $row figure] .] 0]
+        if {$bench ni $benches || [dict exists $row corners] || [dict get $row name] in $copied} { continue }
+        lappend problems "[dict get $row name] of $path ([dict get $row figure]) has no copy in $config,\
+                so it was not judged at the crossings."
+    }
+    return $problems
+}
+
+# the netlists and solver settings must be those of the sign-off configuration
+proc check_setup {config reference} {
+    set problems {}
+    foreach {table keys} {library {cells schematic layout parasitics} spice {options include osdi init}} {
+        set here [lindex [read_tables $config $table] 0]
+        set there [lindex [read_tables $reference $table] 0]
+        foreach key $keys {
+            set mine [expr {[dict exists $here $key] ? [dict get $here $key] : "none"}]
+            set theirs [expr {[dict exists $there $key] ? [dict get $there $key] : "none"}]
+            if {[string map {" " ""} $mine] ne [string map {" " ""} $theirs]} {
+                lappend problems "\[$table\] $key is $mine in $config but $theirs in $reference."
+            }
+        }
+    }
+    return $problems
+}
+
+proc passives {corner} {
+    set kinds {}
+    foreach key {res cap hbt} {
+        lappend kinds [expr {[dict exists $corner $key] ? [dict get $corner $key] : "typ"}]
+    }
+    if {[llength [lsort -unique $kinds]] == 1} { return [lindex $kinds 0] }
+    return [join $kinds /]
+}
+
+proc vddl {corner} {
+    if {[dict exists $corner params] && [regexp {vddl\s*=\s*([0-9.]+)} [dict get $corner params] -> value]} {
+        return $value
+    }
+    return "?"
+}
+
+# ---- Runs ---------------------------------------------------------------------------------------
+
+proc launch {} {
+    global queue running jobs config output started
+    while {$running < $jobs && [llength $queue] > 0} {
+        set pair [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        lassign $pair bench crossing
+        set command [list signoff sim $config $bench --corner $crossing -j 1 \
+                --out build/signoff/crossings.sim.$bench.$crossing]
+        set output($pair) ""
+        set started($pair) [clock milliseconds]
+        if {[catch {open |[concat $command [list 2>@1]] r} channel]} {
+            finish $pair 127 "cannot start signoff: $channel"
+            continue
+        }
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list collect $channel $pair]
+        incr running
+    }
+    if {$running == 0 && [llength $queue] == 0} { set ::finished 1 }
+}
+
+proc collect {channel pair} {
+    global output running
+    append output($pair) [read $channel]
+    if {![eof $channel]} { return }
+    fconfigure $channel -blocking 1
+    set status 0
+    set note ""
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        } else {
+            set status -1
+            set note $message
+        }
+    }
+    incr running -1
+    finish $pair $status $note
+    launch
+}
+
+proc finish {pair status note} {
+    global output started seconds exit_status done total
+    append output($pair) $note
+    set seconds($pair) [expr {([clock milliseconds] - $started($pair)) / 1000.0}]
+    set exit_status($pair) $status
+    set folder build/signoff/crossings.sim.[join $pair .]
+    file mkdir $folder
+    set channel [open $folder/signoff.log w]
+    puts -nonewline $channel $output($pair)
+    close $channel
+    incr done
+    puts stderr [format "\[%d/%d\] %s at %s: exit %s, %.0f s" $done $total {*}$pair $status $seconds($pair)]
+}
+
+# ---- Reading signoff's output -------------------------------------------------------------------
+
+set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
+# Figures come on one line, "BENCH CROSSING: name=value, ...", a value printed more than once as
+# least..greatest. Anything else on that line is signoff's account of a failed run.
+proc parse {bench crossing text} {
+    global number
+    set result [dict create figures {} rows {} failure ""]
+    if {![regexp -line "^$bench $crossing: (.*)$" $text -> summary]} {
+        set lines [lsearch -all -inline -not [split [string trim $text] "\n"] {}]
+        dict set result failure "signoff printed no figures: [join [lrange $lines end-4 end] { / }]"
+        return $result
+    }
+    set figures {}
+    foreach item [split $summary ","] {
+        set item [string trim $item]
+        if {![regexp "^(\[A-Za-z_\]\[A-Za-z0-9_.\]*)=(${number}(?:\\.\\.${number})?)$" $item -> name value]} {
+            dict set result failure $summary
+            return $result
+        }
+        lappend figures $name $value
+    }
+    if {[llength $figures] == 0} {
+        dict set result failure "the bench printed nothing"
+        return $result
+    }
+    dict set result figures $figures
+    foreach {- name status detail} [regexp -all -inline -line {^row (\S+), ([^:]+): (.*)$} $text] {
+        regsub { at \S+(;.*)?$} $detail {} detail
+        dict lappend result rows [list $name $status $detail]
+    }
+    return $result
+}
+
+# a failed run's own errors from its ngspice log, where signoff's message leaves them out
+proc log_errors {bench crossing message} {
+    set path build/signoff/crossings.sim.$bench.$crossing/spec/$bench/$crossing/run.log
+    if {![file readable $path]} { return "" }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set errors [lsearch -all -inline -regexp -nocase $lines {error|too small|abort|singular|no convergence}]
+    set unseen {}
+    foreach line [lsort -unique $errors] {
+        set line [string trim $line]
+        if {[string first $line $message] < 0} { lappend unseen $line }
+    }
+    if {[llength $unseen] == 0} { return "" }
+    return " The log also has: [join [lrange $unseen 0 2] { / }]"
+}
+
+proc limit_text {row} {
+    set parts {}
+    if {[dict exists $row min]} { lappend parts "at least [dict get $row min]" }
+    if {[dict exists $row max]} { lappend parts "at most [dict get $row max]" }
+    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+    return "[join $parts { and }]$unit"
+}
+
+# ---- Main -----------------------------------------------------------------------------------------
+
+if {[catch {exec signoff validate $config 2>@1} message]} {
+    puts stderr "crossings: signoff validate $config failed\n$message"
+    exit 1
+}
+set corners [dict create]
+foreach corner [read_tables $config corner] { dict set corners [dict get $corner name] $corner }
+set rows [read_tables $config spec]
+foreach {bench crossings} $plan {
+    foreach crossing $crossings {
+        if {![dict exists $corners $crossing]} {
+            puts stderr "crossings: $crossing is not a corner of $config"
+            exit 1
+        }
+    }
+}
+if {[catch {check_setup $config $reference} problems]} {
+    set problems [list "The netlists and solver settings could not be compared: $problems"]
+}
+if {[catch {check_rows $config $originals [dict keys $plan]} found]} {
+    set found [list "The rows could not be compared: $found"]
+}
+lappend problems {*}$found
+set typical_only {}
+foreach path $originals {
+    catch {
+        foreach row [read_tables $path spec] {
+            if {[dict exists $row corners] && [lindex [split [dict get $row figure] .] 0] in [dict keys $plan]} {
+                lappend typical_only [dict get $row name]
+            }
+        }
+    }
+}
+
+foreach folder [glob -nocomplain -directory build/signoff crossings.sim.*] { file delete -force $folder }
+set queue {}
+foreach {bench crossings} $plan {
+    foreach crossing $crossings { lappend queue [list $bench $crossing] }
+}
+set total [llength $queue]
+set done 0
+set running 0
+set begun [clock milliseconds]
+launch
+if {$running > 0} { vwait finished }
+set wall_minutes [expr {([clock milliseconds] - $begun) / 60000.0}]
+
+set commit "an unknown commit"
+set changed {}
+if {![catch {exec git rev-parse --short HEAD} head]} {
+    set commit "commit $head"
+    catch {
+        foreach line [split [exec git status --porcelain -- spice benches $config] "\n"] {
+            if {$line ne ""} { lappend changed [string range $line 3 end] }
+        }
+    }
+}
+
+# results, bench by bench
+set failures {}
+set misses {}
+set sections {}
+set missed_runs 0
+foreach {bench about} $blocks {
+    if {![dict exists $plan $bench]} { continue }
+    set crossings [dict get $plan $bench]
+    set columns {}
+    set judged {}
+    foreach row $rows {
+        if {[lindex [split [dict get $row figure] .] 0] eq $bench} {
+            lappend judged $row
+            set column [lindex [split [dict get $row figure] .] 1]
+            if {$column ni $columns} { lappend columns $column }
+        }
+    }
+    foreach crossing $crossings {
+        set result($bench,$crossing) [parse $bench $crossing $output([list $bench $crossing])]
+        foreach {name value} [dict get $result($bench,$crossing) figures] {
+            if {$name ni $columns} { lappend columns $name }
+        }
+    }
+
+    set lines {}
+    lappend lines "## $bench ($about)" ""
+    if {[llength $judged] > 0} {
+        set texts [lmap row $judged {format "%s (%s, %s)" [dict get $row name] [lindex [split [dict get $row figure] .] 1] [limit_text $row]}]
+        lappend lines "Rows: [join $texts {, }]." ""
+    } else {
+        lappend lines "No row judges this bench, so its figures are recorded only." ""
+    }
+    lappend lines "| [join [concat crossing $columns result {{run (s)}}] { | }] |"
+    lappend lines "|[string repeat ---| [expr {[llength $columns] + 3}]]"
+    foreach crossing $crossings {
+        set pair [list $bench $crossing]
+        set parsed $result($bench,$crossing)
+        set status $exit_status($pair)
+        set figures [dict get $parsed figures]
+        set missed {}
+        set outcome "met"
+        if {[llength $judged] == 0} { set outcome "no row" }
+        set seen {}
+        foreach entry [dict get $parsed rows] {
+            lassign $entry name state detail
+            lappend seen $name
+            if {[string match "met*" $state]} { continue }
+            if {$state eq "missed"} {
+                lappend missed $name
+                lappend misses "`$bench` at $crossing: $name missed, $detail."
+            } else {
+                lappend failures "`$bench` at $crossing: row $name $state, $detail."
+                set outcome "failed"
+            }
+        }
+        if {[dict get $parsed failure] eq ""} {
+            foreach row $judged {
+                if {[dict get $row name] ni $seen} {
+                    lappend failures "`$bench` at $crossing: signoff gave no verdict on row [dict get $row name]."
+                    set outcome "failed"
+                }
+            }
+        }
+        if {[dict get $parsed failure] ne ""} {
+            set message [dict get $parsed failure]
+            lappend failures "`$bench` at $crossing (signoff exit $status): $message[log_errors $bench $crossing $message]"
+            set outcome "failed"
+        } elseif {$status != 0 && [llength $missed] == 0 && $outcome ne "failed"} {
+            set text [string trim $output($pair)]
+            lappend failures "`$bench` at $crossing: signoff exited $status with no missed row: [join [split $text \n] { / }]"
+            set outcome "failed"
+        }
+        if {[llength $missed] > 0 && $outcome ne "failed"} {
+            set outcome "missed [join $missed {, }]"
+            incr missed_runs
+        }
+        set cells {}
+        foreach column $columns {
+            if {[dict exists $figures $column]} {
+                set cell [dict get $figures $column]
+                foreach row $judged {
+                    if {[dict get $row figure] eq "$bench.$column" && [dict get $row name] in $missed} {
+                        set cell "**[dict get $figures $column]**"
+                    }
+                }
+            } else {
+                set cell ""
+            }
+            lappend cells $cell
+        }
+        lappend lines "| [join [concat [list $crossing] $cells [list $outcome [format %.0f $seconds($pair)]]] { | }] |"
+    }
+    lappend sections [join $lines "\n"]
+}
+
+# ---- Record -------------------------------------------------------------------------------------
+
+set channel [open $record.new w]
+puts $channel "# Crossings"
+puts $channel ""
+set source "the schematics `spice/{cell}.sp` of $commit"
+if {[llength $changed] > 0} { append source " with uncommitted changes in [join $changed {, }]" }
+set intro "Generated by `runs/crossings.tcl` (`make crossings`). Each block's shortest bench was run once\
+at the crossings of the specification's ranges, which `$config` defines as corners, with\
+`signoff sim $config BENCH --corner CROSSING`. Each run has one ngspice thread and $jobs ran at a\
+time, $total runs in [format %.0f $wall_minutes] min of wall time. The netlists are $source.\
+signoff judged each figure against its copy of the project's row (from [join $originals { and }]),\
+and a missed figure is set in bold."
+if {[llength $typical_only] > 0} {
+    append intro " The rows held to named corners ([join $typical_only {, }]) are not judged here."
+}
+puts $channel $intro
+puts $channel ""
+puts $channel "The crossings are below. The line and shift benches set their own supplies (3.0, 3.3 and\
+3.6 V, and 3.6 V with 1.08 V), and the line is taken at 27 C."
+puts $channel ""
+puts $channel "| crossing | MOS | VDD (V) | VDDL (V) | temp (C) | res, cap, hbt | benches |"
+puts $channel "|---|---|---|---|---|---|---|"
+dict for {name corner} $corners {
+    set used {}
+    foreach {bench crossings} $plan {
+        if {$name in $crossings} { lappend used $bench }
+    }
+    if {[llength $used] == 0} { continue }
+    puts $channel [format "| %s | %s | %s | %s | %s | %s | %s |" $name [dict get $corner process] \
+            [dict get $corner vdd] [vddl $corner] [dict get $corner temp] [passives $corner] [join [lsort $used] {, }]]
+}
+puts $channel ""
+foreach section $sections {
+    puts $channel $section
+    puts $channel ""
+}
+puts $channel "## Misses and failed runs"
+puts $channel ""
+if {[llength $misses] + [llength $failures] + [llength $problems] == 0} {
+    puts $channel "Every run printed its figures and met its rows."
+}
+foreach line $misses { puts $channel "- Missed: $line" }
+foreach line $failures { puts $channel "- Failed: $line" }
+foreach line $problems { puts $channel "- Configuration: $line" }
+close $channel
+file rename -force $record.new $record
+
+puts stderr "crossings: $total runs, $missed_runs with a missed row, [llength $failures] failed,\
+        [llength $problems] configuration problems; written to $record"
