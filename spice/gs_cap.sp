@@ -3,7 +3,7 @@
 .subckt gs_cap VDD VSS ich ph phb trim_hv6 trim_hv5 trim_hv4 trim_hv3 trim_hv2 trim_hv1 trim_hv0 va vb
 
 * clamp logic, clampa = nand(ph, not phb), clampb = nand(phb, not ph)
-* The pull-downs are weak on purpose. The release edge then takes about 20 ns, so the old
+* The pull-downs are weak on purpose. The release edge then takes about 30 ns, so the old
 * bank's steering is open well before the new bank lets go, and the clamp injects little charge.
 XMIAN phn ph VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
 XMIAP phn ph VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
@@ -12,13 +12,13 @@ XMIBP phbn phb VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.
 
 XMCAP1 clampa ph VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clamps within a few ns
 XMCAP2 clampa phbn VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clamps within a few ns
-XMCAN1 clampa ph stacka VSS sg13_hv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release
-XMCAN2 stacka phbn VSS VSS sg13_hv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release
+XMCAN1 clampa ph stacka VSS sg13_hv_nmos w=0.3u l=18u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release, edge coupling into the bank stays under 0.2 mV
+XMCAN2 stacka phbn VSS VSS sg13_hv_nmos w=0.3u l=18u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release, edge coupling into the bank stays under 0.2 mV
 
 XMCBP1 clampb phb VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clamps within a few ns
 XMCBP2 clampb phn VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clamps within a few ns
-XMCBN1 clampb phb stackb VSS sg13_hv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release
-XMCBN2 stackb phn VSS VSS sg13_hv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release
+XMCBN1 clampb phb stackb VSS sg13_hv_nmos w=0.3u l=18u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release, edge coupling into the bank stays under 0.2 mV
+XMCBN2 stackb phn VSS VSS sg13_hv_nmos w=0.3u l=18u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release, edge coupling into the bank stays under 0.2 mV
 
 * trim complements
 * An off trim capacitor has its bottom plate tied to its ramp node instead of left floating, so it

@@ -126,11 +126,15 @@ run of commit 68941d0 and from `make cost`.
   `abstol=1e-13 chgtol=1e-15 pivtol=1e-20`. chgtol costs about twice the CPU time, and without it
   the enable path still stops.
 
-- **Ramp start 0.52 mV at ff_hot**, against 0.5 mV (0.42 mV at tt, 0.33 mV at ss_cold), in the
-  whole circuit. The whole circuit reads higher than the block bench with an ideal current source
-  (0.28 mV at ff_hot), and the clamp's on-resistance and release injection grow at ff and 85 C.
-  This is open and listed in `signoff/pending`; the clamp and its release edge are to be resized
-  when the corners are closed.
+- **Ramp start 0.52 mV at ff_hot**, against 0.5 mV (0.42 mV at tt), in the whole circuit. The
+  worst ramp was always the first one after RST falls, which had no residue of an old bank to mask
+  the clamp's own edge: the falling gate coupled about 1 uA through the 4 um clamp's gate
+  capacitance while its on-resistance was still near 1 kohm, and the bank froze at -0.5 mV when the
+  channel closed. A narrower clamp made it worse (2 um gave +2.5 mV and 1 um +11 mV at ff_hot,
+  because the weaker clamp let go of I_ch before the gate had fallen), and 3 or 3.5 um moved the
+  worst ramp by less than 0.1 mV. Slowing the release instead, with the clamp pull-downs at 18 um
+  instead of 12 um, gave 0.087, 0.108 and 0.150 mV at tt, ss_cold and ff_hot (`signoff sim` of
+  `osc` at each corner with gs_igen extracted). 24 um overshot to +0.44 mV at ff_hot.
 - **The line row at ss_cold and ff_hot.** signoff voids a deck that runs at a temperature other
   than its corner's, and the locked line row holds 27 C without saying so in the row. The row is
   listed as a tool item, and the same waveforms measured with `benches/clockmeas.tcl` are
