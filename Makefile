@@ -5,15 +5,16 @@ BENCH   ?= osc
 CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED  := $(wildcard signoff/*.limits.toml)
+GDS     := build/layout/gs_igen.gds
 
 .PHONY: osc sim test check signoff pending layout rules tc-sweep cost timestep drift-mc crossings clean
 
 # the whole oscillator at typical, with its figures
-osc:
+osc: $(GDS)
 	signoff sim $(CONFIG) osc --corner tt
 
 # one bench at one corner: make sim BENCH=drift CORNER=ss_cold
-sim:
+sim: $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
@@ -22,7 +23,7 @@ test:
 # the whole check that CI runs
 check: test layout rules signoff pending
 
-signoff:
+signoff: $(GDS)
 	@set -e; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config; \
@@ -33,37 +34,41 @@ pending:
 	@cat signoff/pending
 
 # TC code sweep at typical with the drift bench, recorded in runs/tc_sweep.md
-tc-sweep:
+tc-sweep: $(GDS)
 	signoff sim $(CONFIG) drift --corner tt --at tc=0,1,2,3,4,5,6,7
 	tclsh runs/tc_sweep.tcl build/signoff/gumsleep.sim.drift/spec/drift > runs/tc_sweep.md
 
-# CPU time of every whole-circuit deck at each corner, recorded in runs/cost.md
-cost:
-	tclsh runs/cost.tcl > runs/cost.md
+# CPU time of every whole-circuit deck at each corner, recorded in runs/cost.md; JOBS runs at a
+# time, 4 by default
+cost: $(GDS)
+	tclsh runs/cost.tcl $(JOBS) > runs/cost.md
 
 # f against the step cap at typical, slow-cold and fast-cold, recorded in runs/timestep.md
-timestep:
+timestep: $(GDS)
 	tclsh runs/timestep.tcl > runs/timestep.md
 
-# drift at typical over 10 fixed mismatch seeds, recorded in runs/drift_mc.md
-drift-mc:
-	tclsh runs/drift_mc.tcl > runs/drift_mc.md
+# drift at typical over 10 fixed mismatch seeds, recorded in runs/drift_mc.md; JOBS runs at a
+# time, 5 by default
+drift-mc: $(GDS)
+	tclsh runs/drift_mc.tcl $(JOBS) > runs/drift_mc.md
 
 # each block's shortest bench at the crossings of the ranges, outside CI, recorded in
 # runs/crossings.md; make crossings JOBS=2 runs fewer at a time than the default 3
-crossings:
+crossings: $(GDS)
 	tclsh runs/crossings.tcl $(JOBS)
 
 clean:
 	rm -rf build
 
 # gs_igen drawn in Magic, with EXTBlock then added over its rppd units
-layout:
+layout: $(GDS)
+
+$(GDS): layout/gs_igen.tcl layout/extblock.tcl
 	mkdir -p build/layout
-	rm -f build/layout/gs_igen.gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gs_igen.tcl < /dev/null > build/layout/magic.log 2>&1
-	tclsh layout/extblock.tcl build/layout/gs_igen.gds
+	tclsh layout/extblock.tcl $@
 
 # LU.b and wide-metal spacing of the drawn gs_igen, measured by our own script
-rules:
+rules: $(GDS)
 	tclsh layout/rules.tcl build/layout/gs_igen.gds gs_igen

@@ -10,7 +10,7 @@ Vdrive vdrive 0 pwl(0 0 1u {vddl})
 Vload vload 0 pwl(0 0 1u {vddl})
 
 * Step cap of the benches' transients, read back by their control blocks (runs/timestep.md)
-.param stepcap = 40n
+.param stepcap = 20n
 Vstepcap stepcap 0 {stepcap}
 
 * TC code chosen at typical (runs/tc_sweep.md), trim code 64 untrimmed

@@ -118,3 +118,98 @@ Second round
      - TRIM follows the controller only while it is busy; the registers store the final code on
        done without error, and otherwise the previous code returns.
      - Not built yet: the rule stands in the trim controller's entry in ``signoff/pending``.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit on schematics was reviewed by reading every subcircuit and bench, by
+rerunning ``osc`` at typical, and by running the benches at settings the project had not tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The line bench held 27 C itself, which signoff refuses at a corner of another temperature,
+       so ``line`` went unjudged at ss_cold and ff_hot.
+     - medium
+     - The locked row holds 27 C (``at = {temp = 27}``) and the bench sets no temperature.
+     - ``line`` at every corner through ``signoff run``.
+   * - L2
+     - At ff, -40 C and 3.6 V a 50 ns step cap moved f by 0.13 % against 10 and 20 ns, the size of
+       the rows it judges.
+     - high
+     - The step cap is chosen by a convergence run: halving it must move f by less than 0.02 %.
+     - ``runs/timestep.md`` (``make timestep``) at tt, ss_cold and ff at -40 C.
+   * - L3
+     - One whole-circuit run cost about 144 CPU-s, 15 CPU-s a simulated period against the 7 CPU-s
+       budget, and CI took 39 minutes on 8 cores.
+     - high
+     - Every whole-circuit run stops at the fifth CLK rise after EN (or its own last edge), saves
+       only the nodes it measures and uses the converged step cap. The 'timestep too small' stops
+       came from the sparse solver's pivot threshold (``pivtol``), not from a step that was too
+       large.
+     - ``runs/cost.md`` (``make cost``) and the CI wall time in the README.
+   * - L4
+     - Line of 0.282 % at ff_hot against 0.3 %, too little margin for the kit's other MOS corners
+       and supply pairs.
+     - medium
+     - Find what moves f with VDD and bring the line to the plan's 0.1 %.
+     - ``line`` at every corner, ``line_plan`` against 0.1 %, and the line bench at each MOS corner
+       of the kit in ``runs/crossings.md``.
+   * - L5
+     - A fall of EN waited for a fall of ck_hv, so a stopped clock kept the bias on at uA.
+     - medium
+     - gs_iface enters power-down about 1.5 T after EN falls without a fall of ck_hv.
+     - ``stopped.stopped_ipd_na`` (EN dropped with the clock stopped from the bench, supply current
+       100 us later) against the ``ipd`` limit; ``runt`` and ``reenable`` still met.
+   * - L6
+     - No run showed the drift of a mismatched part with the design's TC code.
+     - medium
+     - Record the drift over fixed mismatch seeds.
+     - ``runs/drift_mc.md`` (``make drift-mc``), 10 seeds at tt with the worst named.
+   * - L7
+     - ``m=`` copies of kit devices share one mismatch draw, which overstates the spread of the
+       bank capacitors and the PTAT legs.
+     - low
+     - Kept, and stated beside the untrimmed spread. gs_igen is drawn and simulated from its
+       extraction, where every device is its own instance.
+     - The note beside ``untrim`` in the README.
+
+Review of plan revision 2
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3.2
+     - With gs_igen extracted, the stab bench's edit of ``XMP1 sp1 vgp`` matched nothing and its
+       probe voided the run, and the start-up fault patched a schematic that is no longer
+       simulated.
+     - medium
+     - The stab bench cuts the loop at every device with vgp on its gate and sp1 on a channel
+       terminal, fails unless their count equals MP1's two drawn fingers, and takes its
+       operating-point check from a bench ammeter. The start-up fault is planted in the layout
+       script, the circuit fault in gs_comp.
+     - ``stab`` prints ``cut_devices`` and the DC return ratio on the extraction;
+       ``tests/faults/igen_kick_open.patch`` is caught by ``startup`` in
+       ``signoff/gs_igen.toml`` and ``tests/faults/comp_inputs_swapped.patch`` by ``comp_delay``.
+   * - R3.3
+     - The 7 CPU-s budget a simulated period was missed at every step cap that ran, with about 96
+       whole-circuit runs to come.
+     - medium
+     - Size every run to its figure from the corner's own edges, and budget the total CPU over 8
+       cores and the longest single run.
+     - ``runs/cost.md`` with a -40 C run on the extracted gs_igen, and the CI wall time in the
+       README.

@@ -1,10 +1,17 @@
 # Drift of the whole oscillator over fixed mismatch seeds at typical, written as Markdown.
-# usage: tclsh runs/drift_mc.tcl > runs/drift_mc.md   (make drift-mc)
+# usage: tclsh runs/drift_mc.tcl ?JOBS? > runs/drift_mc.md   (make drift-mc; JOBS runs at a time, 5 by default)
 
 set samples 10
+set jobs 5
+if {[llength $argv] == 1 && [string is integer -strict [lindex $argv 0]] && [lindex $argv 0] > 0} {
+    set jobs [lindex $argv 0]
+} elseif {[llength $argv] != 0} {
+    puts stderr "usage: tclsh runs/drift_mc.tcl ?JOBS?"
+    exit 2
+}
 set out build/drift_mc
 file delete -force $out
-set command [list signoff sim signoff/gumsleep.toml drift --corner tt --samples $samples -j 5 --out $out]
+set command [list signoff sim signoff/gumsleep.toml drift --corner tt --samples $samples -j $jobs --out $out]
 if {[catch {exec {*}$command 2>@1} output]} {
     puts stderr "drift_mc: the drift runs failed\n$output"
     exit 1

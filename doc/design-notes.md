@@ -83,9 +83,12 @@ run of commit 68941d0 and from `make cost`.
   and 4.3 ns). One shifter alone stops flipping below about 0.85 V, where the hv NMOS threshold
   rather than the load ratio sets the limit. Under signoff the same bench forces 3.6 V and 1.08 V
   at each locked corner.
-- **Power-down waits for a running clock.** A fall of EN is taken at the next fall of ck_hv, so a
-  clock that had stopped with ck_hv low while RST is released would keep the bias on. No case of
-  the present benches stops the clock that way, and no timeout is built in.
+- **Power-down waited for a running clock.** A fall of EN was taken at the next fall of ck_hv, so
+  a clock that had stopped kept the bias on at uA. While EN is low and the enable still waits, the
+  bias-good current is now steered from its own capacitor, which keeps its charge, into a mirror
+  that discharges a 0.66 pF timer node. The node crosses VDD/2 about 45 us (1.5 T) after EN fell
+  and clears the enable flop by itself. The `stopped` bench holds one bank at 0 V from outside the
+  IP, drops EN, and reads the supply current 100 us later.
 
 ## Whole oscillator
 
