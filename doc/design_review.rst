@@ -151,9 +151,10 @@ rerunning ``osc`` at typical, and by running the benches at settings the project
        budget, and CI took 39 minutes on 8 cores.
      - high
      - Every whole-circuit run stops at the fifth CLK rise after EN (or its own last edge), saves
-       only the nodes it measures and uses the converged step cap. The 'timestep too small' stops
-       came from the sparse solver's pivot threshold (``pivtol``), not from a step that was too
-       large.
+       only the nodes it measures and uses the converged step cap of 20 ns. ``pivtol=1e-20``
+       cleared the stop at the comparator crossing 158.55 us into the drift run; with an 80 ns cap
+       Q1 still stops at ss_cold (``runs/timestep.md``), and its cause inside the simulator was not
+       found, so the cap stays at the converged 20 ns.
      - ``runs/cost.md`` (``make cost``) and the CI wall time in the README.
    * - L4
      - Line of 0.282 % at ff_hot against 0.3 %, too little margin for the kit's other MOS corners

@@ -29,18 +29,18 @@ set plan [list \
     stab $generic \
     npn $generic]
 
-# benches in the order of the record
-set blocks {
-    startup "gs_igen"
-    stab "gs_igen"
-    npn "the npn pair of gs_igen"
-    comp "gs_comp loaded by gs_latch"
-    core "gs_cap, gs_latch and both comparators"
-    shift "gs_iface up-shifters"
-    iface "gs_iface"
-    line "whole oscillator"
-    osc "whole oscillator"
-}
+# benches in the order of the record, with the blocks that each one simulates
+set whole {gs_igen gs_cap gs_comp gs_latch gs_iface}
+set blocks [list \
+    startup "gs_igen" gs_igen \
+    stab "gs_igen" gs_igen \
+    npn "the npn pair of gs_igen as kit devices" {} \
+    comp "gs_comp loaded by gs_latch" {gs_comp gs_latch} \
+    core "gs_cap, gs_latch and both comparators" {gs_cap gs_latch gs_comp} \
+    shift "gs_iface up-shifters" gs_iface \
+    iface "gs_iface" gs_iface \
+    line "whole oscillator" $whole \
+    osc "whole oscillator" $whole]
 
 # ---- Configuration tables ---------------------------------------------------------------------
 
@@ -83,7 +83,8 @@ proc same_value {a b} {
 }
 
 # Rows copied into the configuration must still match their originals, and every original row on a
-# bench run here must have its copy. Rows held to named corners (typical) are not judged here.
+# bench run here must have its copy. Rows held to named corners (typical) and rows over mismatch
+# samples are not judged here.
 proc check_rows {config originals benches} {
     set problems {}
     set copies [read_tables $config spec]
@@ -98,7 +99,7 @@ proc check_rows {config originals benches} {
             lassign $source path row
             if {[dict get $row name] ne $name} { continue }
             set found 1
-            foreach key {figure min max} {
+            foreach key {figure min max cell} {
                 set here [expr {[dict exists $copy $key] ? [dict get $copy $key] : "none"}]
                 set there [expr {[dict exists $row $key] ? [dict get $row $key] : "none"}]
                 if {![same_value $here $there]} {
@@ -113,7 +114,10 @@ proc check_rows {config originals benches} {
     foreach source $sources {
         lassign $source path row
         set bench [lindex [split [dict get $row figure] .] 0]
-        if {$bench ni $benches || [dict exists $row corners] || [dict get $row name] in $copied} { continue }
+        if {$bench ni $benches || [dict exists $row corners] || [dict exists $row samples]
+                || [dict get $row name] in $copied} {
+            continue
+        }
         lappend problems "[dict get $row name] of $path ([dict get $row figure]) has no copy in $config,\
                 so it was not judged at the crossings."
     }
@@ -123,6 +127,27 @@ proc check_rows {config originals benches} {
 # the netlists and solver settings must be those of the sign-off configuration
 proc check_setup {config reference} {
     set problems {}
+    set drawn [cell_tables $config]
+    set original [cell_tables $reference]
+    foreach name [lsort -unique [concat [dict keys $drawn] [dict keys $original]]] {
+        if {![dict exists $drawn $name]} {
+            lappend problems "\[\[cell\]\] $name of $reference has no copy in $config."
+            continue
+        }
+        if {![dict exists $original $name]} {
+            lappend problems "\[\[cell\]\] $name of $config is not in $reference."
+            continue
+        }
+        set here [dict get $drawn $name]
+        set there [dict get $original $name]
+        foreach key [lsort -unique [concat [dict keys $here] [dict keys $there]]] {
+            set mine [expr {[dict exists $here $key] ? [dict get $here $key] : "none"}]
+            set theirs [expr {[dict exists $there $key] ? [dict get $there $key] : "none"}]
+            if {[string map {" " ""} $mine] ne [string map {" " ""} $theirs]} {
+                lappend problems "\[\[cell\]\] $name has $key $mine in $config but $theirs in $reference."
+            }
+        }
+    }
     foreach {table keys} {library {cells schematic layout parasitics} spice {options include osdi init}} {
         set here [lindex [read_tables $config $table] 0]
         set there [lindex [read_tables $reference $table] 0]
@@ -135,6 +160,35 @@ proc check_setup {config reference} {
         }
     }
     return $problems
+}
+
+proc cell_tables {path} {
+    set cells [dict create]
+    foreach table [read_tables $path cell] { dict set cells [dict get $table name] $table }
+    return $cells
+}
+
+# how a bench's blocks are simulated, from the [[cell]] tables of the configuration
+proc netlists {cells drawn} {
+    if {[llength $cells] == 0} { return "" }
+    set extracted [lmap cell $cells {expr {[dict exists $drawn $cell] ? $cell : [continue]}}]
+    set plural [expr {[llength $cells] > 1 ? "s" : ""}]
+    if {[llength $extracted] == 0} { return ", schematic$plural" }
+    if {[llength $extracted] == [llength $cells]} { return ", extracted" }
+    return ", [join $extracted { and }] extracted and the rest schematics"
+}
+
+# gs_igen from build/layout/gs_igen.gds, extracted with capacitance only
+proc extraction_text {drawn} {
+    set parts {}
+    dict for {name table} $drawn {
+        set text "$name is extracted from `[dict get $table layout]`"
+        if {[dict exists $table parasitics]} {
+            append text [expr {[dict get $table parasitics] eq "c" ? " with capacitance only" : " with [dict get $table parasitics] parasitics"}]
+        }
+        lappend parts $text
+    }
+    return [join $parts {, }]
 }
 
 proc passives {corner} {
@@ -279,6 +333,7 @@ if {[catch {exec signoff validate $config 2>@1} message]} {
 }
 set corners [dict create]
 foreach corner [read_tables $config corner] { dict set corners [dict get $corner name] $corner }
+set drawn [cell_tables $config]
 set rows [read_tables $config spec]
 foreach {bench crossings} $plan {
     foreach crossing $crossings {
@@ -296,11 +351,15 @@ if {[catch {check_rows $config $originals [dict keys $plan]} found]} {
 }
 lappend problems {*}$found
 set typical_only {}
+set sampled {}
 foreach path $originals {
     catch {
         foreach row [read_tables $path spec] {
             if {[dict exists $row corners] && [lindex [split [dict get $row figure] .] 0] in [dict keys $plan]} {
                 lappend typical_only [dict get $row name]
+            }
+            if {[dict exists $row samples] && [lindex [split [dict get $row figure] .] 0] in [dict keys $plan]} {
+                lappend sampled [dict get $row name]
             }
         }
     }
@@ -324,7 +383,7 @@ set changed {}
 if {![catch {exec git rev-parse --short HEAD} head]} {
     set commit "commit $head"
     catch {
-        foreach line [split [exec git status --porcelain -- spice benches $config] "\n"] {
+        foreach line [split [exec git status --porcelain -- spice layout benches $config] "\n"] {
             if {$line ne ""} { lappend changed [string range $line 3 end] }
         }
     }
@@ -335,7 +394,7 @@ set failures {}
 set misses {}
 set sections {}
 set missed_runs 0
-foreach {bench about} $blocks {
+foreach {bench about cells} $blocks {
     if {![dict exists $plan $bench]} { continue }
     set crossings [dict get $plan $bench]
     set columns {}
@@ -355,7 +414,7 @@ foreach {bench about} $blocks {
     }
 
     set lines {}
-    lappend lines "## $bench ($about)" ""
+    lappend lines "## $bench ($about[netlists $cells $drawn])" ""
     if {[llength $judged] > 0} {
         set texts [lmap row $judged {format "%s (%s, %s)" [dict get $row name] [lindex [split [dict get $row figure] .] 1] [limit_text $row]}]
         lappend lines "Rows: [join $texts {, }]." ""
@@ -430,8 +489,14 @@ foreach {bench about} $blocks {
 set channel [open $record.new w]
 puts $channel "# Crossings"
 puts $channel ""
-set source "the schematics `spice/{cell}.sp` of $commit"
+set source "of $commit"
 if {[llength $changed] > 0} { append source " with uncommitted changes in [join $changed {, }]" }
+if {[dict size $drawn] > 0} {
+    set source "those $source. [extraction_text $drawn], and the other blocks are the schematics\
+            `spice/{cell}.sp`"
+} else {
+    set source "the schematics `spice/{cell}.sp` $source"
+}
 set intro "Generated by `runs/crossings.tcl` (`make crossings`). Each block's shortest bench was run once\
 at the crossings of the specification's ranges, which `$config` defines as corners, with\
 `signoff sim $config BENCH --corner CROSSING`. Each run has one ngspice thread and $jobs ran at a\
@@ -440,6 +505,10 @@ signoff judged each figure against its copy of the project's row (from [join $or
 and a missed figure is set in bold."
 if {[llength $typical_only] > 0} {
     append intro " The rows held to named corners ([join $typical_only {, }]) are not judged here."
+}
+if {[llength $sampled] > 0} {
+    append intro " Each crossing is one run without mismatch, so the rows over mismatch samples\
+            ([join $sampled {, }]) are not judged here either."
 }
 puts $channel $intro
 puts $channel ""
