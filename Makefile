@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED  := $(wildcard signoff/*.limits.toml)
 GDS     := build/layout/gs_igen.gds
 
-.PHONY: osc sim test check signoff pending layout rules tc-sweep cost timestep drift-mc crossings clean
+.PHONY: osc sim test check signoff pending layout rules tc-sweep cost timestep drift-mc crossings line-parts clean
 
 # the whole oscillator at typical, with its figures
 osc: $(GDS)
@@ -56,6 +56,11 @@ drift-mc: $(GDS)
 # runs/crossings.md; make crossings JOBS=2 runs fewer at a time than the default 3
 crossings: $(GDS)
 	tclsh runs/crossings.tcl $(JOBS)
+
+# the period split into ramp, comparator and swap at VDD 3.0 and 3.6 V, recorded in
+# runs/line_parts.md
+line-parts: $(GDS)
+	tclsh runs/line_parts.tcl > runs/line_parts.md
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ Vload vload 0 pwl(0 0 1u {vddl})
 Vstepcap stepcap 0 {stepcap}
 
 * TC code chosen at typical (runs/tc_sweep.md), trim code 64 untrimmed
-.param tc = 5
+.param tc = 4
 .param code = 64
 
 * static TC and TRIM pins through kit buffers

@@ -319,7 +319,7 @@ proc mim {w l x y top bottom} {
 # MP1 is drawn as 2 fingers (MP1a, MP1b), each w=2u l=4u.
 set mp {w 2 l 4}
 set mc {w 4 l 2}
-set mn {w 10 l 4}
+set mn {w 20 l 8}
 set pdummy {D VDD S VDD G VDD}
 set ndummy {D VSS S VSS G VSS}
 

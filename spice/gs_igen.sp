@@ -10,8 +10,11 @@ XMC1 vgn vcp sp1 VDD sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68
 XCP VDD vgp cap_cmim w=18u l=18u                                                      $ 0.5 pF, dominant pole, follows VDD steps
 
 * NMOS pair forces qa onto pb
-XMN1 vgn vgn qa VSS sg13_hv_nmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u      $ weak inversion at 0.2 uA, 0.8 mV pair sigma
-XMN2 vgp vgn pb VSS sg13_hv_nmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u      $ matched to MN1
+* MN2's drain is vgp, which follows VDD, and MN1's is vgn, which does not. Drain-induced
+* barrier lowering in MN2 then offsets pb from qa and moves I_P with VDD: 1.0 % from 3.0 to
+* 3.6 V at L = 4 um, 0.46 % at 8 um.
+XMN1 vgn vgn qa VSS sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u    $ weak inversion at 0.2 uA, 0.4 mV pair sigma
+XMN2 vgp vgn pb VSS sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u    $ matched to MN1; 8 um halves the DIBL of its VDD-following drain
 
 * npn pair, 3x3 common centroid
 * Q1 sits in the middle and Q2 is eight Nx=1 units around it. Unit instances match the drawn

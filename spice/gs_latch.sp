@@ -18,9 +18,13 @@ XMBN2 qb q VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68
 
 * Delayed copy qd, about 20 ns at tt. The old bank is clamped during this overlap,
 * and its charge must be gone from the steering node before the new bank is released.
-XMD1N n1 q VSS VSS sg13_hv_nmos w=0.3u l=15u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-down sets the rise delay
-XMD1P n1 q VDD VDD sg13_hv_pmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up sets the fall delay
-XCD n1 VSS cap_cmim w=6u l=6u $ 55 fF delay load
+* An RC sets the delay, since the inverter trips near VDD/2 and the delay then hardly moves
+* with VDD. With a weak MOS pull-down the gap from comparator output to the next ramp was
+* 15 ns shorter at 3.6 V than at 3.0 V, 0.1 % of f.
+XMD1N n1d q VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic, fast beside the RC
+XMD1P n1d q VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small logic, fast beside the RC
+XRD n1d n1 VSS rhigh w=0.5u l=89u b=0 $ 263 kohm, RC sets the delay, nearly free of VDD
+XCD n1 VSS cap_cmim w=8.5u l=8.5u $ 110 fF delay load
 XMD2N qd n1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic
 XMD2P qd n1 VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small logic
 

@@ -29,7 +29,7 @@ capacitor trim covers more than +/-25 %. The analog core runs on sg13_hv devices
 | VDDL | | logic and output supply, 1.08 to 1.32 V |
 | VSS | | ground |
 | EN | VDDL | high runs the clock; low powers down after the next fall of CLK |
-| TC2..TC0 | VDDL | PTAT weighting, set once by design (code 5) |
+| TC2..TC0 | VDDL | PTAT weighting, set once by design (code 4) |
 | TRIM6..TRIM0 | VDDL | capacitor trim; a higher code lowers f, code 64 is untrimmed |
 | CLK | VDDL | 32.768 kHz output, low in power-down |
 

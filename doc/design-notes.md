@@ -1,10 +1,10 @@
 # Design notes
 
-Each design failure met on the way, with its cause and its fix. Every figure comes from the
-schematic. Figures of a single block come from `signoff sim` runs of that block's bench while it
-was designed, at the corner named. Whole-circuit figures that were met while debugging come from
-`signoff sim` runs of the named bench, and the ramp start, line and cost figures come from the CI
-run of commit 68941d0 and from `make cost`.
+Each design failure met on the way, with its cause and its fix. Figures of a single block come
+from `signoff sim` runs of that block's bench on its schematic while it was designed, at the
+corner named. Whole-circuit figures come from `signoff sim` runs of the named bench with
+gs_igen extracted from its layout and the other blocks on their schematics, unless the entry says
+schematic; the records in `runs/` name their own runs.
 
 ## gs_igen
 
@@ -33,6 +33,13 @@ run of commit 68941d0 and from `make cost`.
   cascodes, with the CTAT mirror at the loop's current density.
 - **Trapezoidal integration gave wrong meter currents.** After settling, uA-level branch currents
   came out 30 to 50 % wrong. Gear with reltol 1e-4 agrees with the operating point within 0.03 %.
+- **I_P moved 1.0 % with VDD.** MN2's drain is vgp, which follows VDD, while MN1's drain is vgn,
+  which does not. Drain-induced barrier lowering in MN2 then offsets pb from qa: 0.95 mV at 3.0 V
+  and 1.51 mV at 3.6 V in an operating point of gs_igen alone at tt, so the loop current rose
+  1.01 %. At L = 8 um (W = 40 um for the same density) the change is 0.46 %. The rest comes from
+  impact ionisation in MN3 (about 0.04 %) and the PTAT legs (about 0.02 %). An NMOS cascode on MN3
+  with its gate on vgn put MN3 in triode (31 mV of Vds) and was not kept; cascodes on MN2 and MN3
+  need a bias of their own.
 - **A dc analysis after a tran in the same deck settled to wrong points** (I_ch moved 5 % with its
   drain voltage). `benches/igen.sp` runs its transient last.
 
@@ -53,6 +60,11 @@ run of commit 68941d0 and from `make cost`.
 - **Ramp started 9.6 mV high.** With a Qd delay of only 2 ns the new bank was released while it
   still carried the old bank's charge, about 2 % of f. Qd now comes from a weak inverter into a
   55 fF MIM, about 20 ns at tt.
+- **The Qd delay moved with VDD.** The weak inverter's current into its MIM grew with VDD, and
+  the gap from a comparator output to the next ramp was 15 ns shorter at 3.6 V than at 3.0 V, a
+  line of 0.1 % by itself. Qd now comes from a small inverter through a 263 kohm rhigh resistor
+  into a 110 fF MIM: the RC sets about 20 ns, and the next inverter trips near VDD/2, so the delay
+  hardly moves with VDD.
 - **Ramp start of -1.2 and +1.7 mV.** Clamp injection with a fast edge, then a slow discharge of the
   old bank through a 1.5 um clamp, then -180 mV injected onto ich by a long steering switch. A 4 um
   clamp, a slow release edge and a small steering switch brought the start to 0.10 to 0.28 mV.
@@ -138,15 +150,33 @@ run of commit 68941d0 and from `make cost`.
   worst ramp by less than 0.1 mV. Slowing the release instead, with the clamp pull-downs at 18 um
   instead of 12 um, gave 0.087, 0.108 and 0.150 mV at tt, ss_cold and ff_hot (`signoff sim` of
   `osc` at each corner with gs_igen extracted). 24 um overshot to +0.44 mV at ff_hot.
-- **The line row at ss_cold and ff_hot.** signoff voids a deck that runs at a temperature other
-  than its corner's, and the locked line row holds 27 C without saying so in the row. The row is
-  listed as a tool item, and the same waveforms measured with `benches/clockmeas.tcl` are
-  recorded in `runs/line_27c.md` (0.282 % at ff_hot, the closest to the 0.3 % limit).
-- **TC code moved from 4 to 5 in the whole circuit.** The block bench of gs_igen, which follows
-  I_ch / Vth alone, found code 4 best at every corner (0.006 % at tt). In the whole circuit the
-  comparator and latch delay shortens as the temperature rises, which the ratio does not see, and
-  the `drift` sweep at tt (`runs/tc_sweep.md`) puts code 5 best at 0.154 %, against 0.254 % for
-  code 4. The benches' default is code 5.
+- **Line of 0.21 % at tt against the plan's 0.1 %** (`line_plan`). A scratch split of the period
+  at tt, before the changes below, put -0.092 % of the -0.209 % period change from 3.0 to 3.6 V in
+  the ramps (slope +0.270 %, vth +0.177 %) and -0.117 % in the rest: the comparator delay fell by
+  3.1 ns a half, and the gap from a comparator output to the next ramp fell from 62.0 to 46.7 ns
+  a period (the Qd delay and the clamp release). `make line-parts` records the same split for the
+  final circuit in `runs/line_parts.md`. Three attempts, each a `signoff sim` of `line`:
+  1. MN1 and MN2 of gs_igen at 8 um (see gs_igen), on the schematic gs_igen at tt: 0.2223 to
+     0.1924 %. Kept.
+  2. The Qd delay set by an RC (see gs_cap and gs_latch), with gs_igen extracted at tt: 0.2015 to
+     0.1767 %, ramp start 0.070 mV, f -0.894 %. Kept. Both together, with gs_igen redrawn: 0.148 %
+     at tt and 0.2145 % at ff_hot. What is left is -0.069 % in the ramps (slope +0.200 %, vth
+     +0.129 %) and -0.078 % in the rest (comparator -2.5 ns a half, the clamp release still 9.7 ns
+     earlier a half).
+  3. The clamp release set by an RC as well (rhigh 375 kohm and a 40 fF MIM after a 0.5/1 um
+     stack), on top of 2, at tt: line 0.1448 % but a ramp start of 0.697 mV against 0.5 mV; 80 fF
+     gave 0.1337 % and 1.319 mV, 750 kohm 0.1204 % and 1.668 mV. A slower release lets the bank
+     start higher, so this was dropped.
+  The row stays unmet in `signoff/pending` with its best figure. Reaching 0.1 % needs NMOS cascodes
+  on MN2 and MN3 of gs_igen with a bias of their own, and a clamp release that does not follow VDD
+  yet keeps the ramp start.
+- **TC code moved from 4 to 5 in the whole circuit, and back to 4.** The block bench of gs_igen,
+  which follows I_ch / Vth alone, found code 4 best at every corner (0.006 % at tt). In the whole
+  circuit on schematics the comparator and latch delay shortens as the temperature rises, which the
+  ratio does not see, and the `drift` sweep at tt put code 5 best at 0.154 %, against 0.254 % for
+  code 4. With gs_igen extracted, its MN1 and MN2 at 8 um and the RC Qd delay, the same sweep
+  (`runs/tc_sweep.md`) puts code 4 best again at 0.154 %, against 0.255 % for code 5. The
+  benches' default is code 4.
 - **Simulation cost over its budget.** With the 20 ns step limit and the tolerances above, one
   simulated period of the whole circuit costs 18.9 CPU-s at tt (`runs/cost.md`), against the
   7 CPU-s budget. CI still finished in 28.2 min on 8 cores, because signoff runs the benches in
