@@ -16,7 +16,15 @@ proc finished {key channel} {
     global results running
     set text [read $channel]
     if {[catch {close $channel} message]} {
-        dict set results $key failed "$text\n$message"
+        # signoff sim exits 1 when a row is missed; such a run is whole and timed, and its
+        # missed rows are listed below the table
+        set missed [regexp -all -inline -line {^row \S+, missed.*$} $text]
+        if {[llength $missed] > 0 && [regexp {cpu [0-9.]+ [0-9.]+} $text]} {
+            dict set results $key output $text
+            dict set results $key missed $missed
+        } else {
+            dict set results $key failed "$text\n$message"
+        }
     } else {
         dict set results $key output $text
     }
@@ -59,10 +67,14 @@ proc simulated {folder} {
 }
 
 set failures {}
+set missed {}
 set table {}
 foreach item $queue {
     lassign $item bench corner
     set entry [dict get $results $item]
+    if {[dict exists $entry missed]} {
+        foreach line [dict get $entry missed] { lappend missed "$bench at $corner: $line" }
+    }
     if {[dict exists $entry failed]} {
         lappend failures "$bench at $corner: [string trim [dict get $entry failed]]"
         continue
@@ -132,6 +144,12 @@ puts [format "| CPU a simulated period, over all of them | %.2f s (target 7 s) |
 puts [format "| longest single run | %.0f s (%s) |" [lindex $longest 0] [lindex $longest 1]]
 puts [format "| untrim, 30 samples at tt, estimated as 30 osc runs (not timed here) | %.0f s |" $untrim]
 puts [format "| whole-circuit CPU over 8 cores, with the estimate for untrim | %.1f min |" [expr {($total + $untrim) / 8.0 / 60.0}]]
+if {[llength $missed]} {
+    puts ""
+    puts "Rows these runs missed (the runs themselves finished and are timed above):"
+    puts ""
+    foreach line $missed { puts "- $line" }
+}
 if {[llength $failures]} {
     puts ""
     puts "Runs that failed or gave no figure:"
