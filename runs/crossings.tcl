@@ -436,7 +436,7 @@ foreach {bench about cells} $blocks {
             lassign $entry name state detail
             lappend seen $name
             if {[string match "met*" $state]} { continue }
-            if {$state eq "missed"} {
+            if {[string match "missed*" $state]} {
                 lappend missed $name
                 lappend misses "`$bench` at $crossing: $name missed, $detail."
             } else {
