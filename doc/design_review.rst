@@ -160,9 +160,14 @@ rerunning ``osc`` at typical, and by running the benches at settings the project
      - Line of 0.282 % at ff_hot against 0.3 %, too little margin for the kit's other MOS corners
        and supply pairs.
      - medium
-     - Find what moves f with VDD and bring the line to the plan's 0.1 %.
-     - ``line`` at every corner, ``line_plan`` against 0.1 %, and the line bench at each MOS corner
-       of the kit in ``runs/crossings.md``.
+     - Find what moves f with VDD and bring the line to the plan's 0.1 %. DIBL in gs_igen's MN2
+       and a Qd delay that followed VDD were found and halved (MN1 and MN2 at 8 um, Qd set by an
+       RC); ``runs/line_parts.md`` splits what is left into ramps, comparators and swaps.
+       ``line_plan`` is still unmet after three recorded attempts and stands in
+       ``signoff/pending`` with its best figure.
+     - ``line`` at every corner, ``line_plan`` against 0.1 % (unmet), ``runs/line_parts.md``
+       (``make line-parts``), and the line bench at each MOS corner of the kit in
+       ``runs/crossings.md``.
    * - L5
      - A fall of EN waited for a fall of ck_hv, so a stopped clock kept the bias on at uA.
      - medium

@@ -90,24 +90,30 @@ On a fresh machine, from the project's root:
 
 ```
 make osc      # the whole oscillator at typical, from an EN edge; prints f_err_pct, wake_us, iactive_ua
-make check    # unit tests, then signoff run on every configuration in signoff/, then signoff/pending
+make check    # unit tests, gs_igen's layout and rule script, signoff run on every configuration, signoff/pending
 ```
 
-`.ci/run` calls `make check`. `make sim BENCH=drift CORNER=ss_cold` runs one bench at one corner,
-and `make tc-sweep` and `make cost` renew the records in `runs/`.
+`.ci/run` calls `make check`. `make sim BENCH=drift CORNER=ss_cold` runs one bench at one corner.
+`make layout` draws gs_igen into `build/layout/gs_igen.gds`, and `make rules` runs the project's
+own LU.b and wide-metal spacing script on it. These targets renew the records in `runs/`, outside
+CI: `tc-sweep` (drift against TC code), `cost` (CPU of every whole-circuit bench at each corner,
+`JOBS=2` runs two at a time), `timestep` (f against the step cap), `drift-mc` (drift over 10
+mismatch seeds), `crossings` (each block's shortest bench at the crossings of the ranges) and
+`line-parts` (the period split into ramps, comparators and swaps at 3.0 and 3.6 V).
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
-ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` prints one verdict on its last
-line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
-the pending list.
+ngspice, Magic, Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` prints one verdict
+on its last line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed is on the pending list.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a file, and the top level `gumsleep.sp` |
-| `benches/` | ngspice decks, the shared pin fixture and `clockmeas.tcl`, which turns their waveforms into figures |
-| `signoff/` | the configuration, the locked limits copy and `pending` |
-| `runs/` | recorded sweeps and costs, with their generators |
-| `doc/` | design notes and the design review table |
-| `tests/` | unit tests of the measurement code, their cases and the planted faults |
+| `layout/` | `gs_igen.tcl`, the Magic script that draws gs_igen; `extblock.tcl`, which adds the kit's EXTBlock over the rppd units; `rules.tcl`, the LU.b and wide-metal spacing check; `picture.py`, which renders `doc/gs_igen_layout.png` (Python, because KLayout's renderer has no Tcl binding) |
+| `benches/` | ngspice decks, the shared pin fixture, `clockmeas.tcl`, which turns their waveforms into figures, and `loopcut.tcl`, the stab bench's loop cut |
+| `signoff/` | the configurations, the locked limits copies and `pending` |
+| `runs/` | recorded sweeps, costs and crossings, with their generators and their own configurations |
+| `doc/` | design notes, the design review table and the layout picture |
+| `tests/` | unit tests of the measurement, loop-cut and rule code, their cases and the planted faults |

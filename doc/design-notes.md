@@ -115,7 +115,10 @@ schematic; the records in `runs/` name their own runs.
   current density (Nx=2) and shunt resistors on every node. A maximum time step of 20 ns, against
   100 ns and 50 ns, ran the -40 C runs of the tt and ff_hot drift benches to the end, so every
   whole-circuit tran uses it. It roughly doubles the CPU time. The cause inside the simulator was
-  not found.
+  not found. The convergence record (`runs/timestep.md`, `make timestep`, recorded in commit 8cab3cb
+  with TC code 5, before MN1/MN2 went to 8 um and Qd to an RC) makes 20 ns the largest converged cap
+  as well: at ss_cold 40 ns moved f by 0.12 % against 20 ns, and with `pivtol=1e-20` in place Q1
+  still stopped the run at 80 ns at ss_cold and at 40 ns at ff_hot taken to -40 C.
 
 - **Bias-good released the latch 1 us after EN.** The start-up kick pulls the loop's mirror gate to
   VSS, and the ibg copy then filled the bias-good MIM in a few hundred ns, so RST fell before the
@@ -170,6 +173,15 @@ schematic; the records in `runs/` name their own runs.
   The row stays unmet in `signoff/pending` with its best figure. Reaching 0.1 % needs NMOS cascodes
   on MN2 and MN3 of gs_igen with a bias of their own, and a clamp release that does not follow VDD
   yet keeps the ramp start.
+- **Crossings of the ranges** (`runs/crossings.md`, `make crossings`, outside CI). Each block's
+  shortest bench ran once at 17 crossings: slow MOS cold and fast MOS hot at 3.0 V, slow MOS with
+  fast passives and the reverse, each MOS corner of the kit for the line bench and the up-shifters,
+  and VDD 3.6 V with VDDL 1.08 V. No run stopped and every figure is recorded. Two rows were
+  missed, and both are listed in `signoff/pending`. The ramp start came to 0.50008 mV against
+  0.5 mV with slow MOS, fast passives, 85 C and 3.0 V (ss_bcs_hot); which ramp and which edge set
+  it was not looked into, and it is not mended yet. `line_plan` is missed at tt, ss, ff and sf at
+  27 C, worst 0.253 % with slow NMOS and fast PMOS (sf), which stays inside the locked line row's
+  0.3 %.
 - **TC code moved from 4 to 5 in the whole circuit, and back to 4.** The block bench of gs_igen,
   which follows I_ch / Vth alone, found code 4 best at every corner (0.006 % at tt). In the whole
   circuit on schematics the comparator and latch delay shortens as the temperature rises, which the
