@@ -13,13 +13,13 @@ file delete -force $root
 file mkdir $root
 
 proc finished {key channel} {
-    global results running
-    set text [read $channel]
+    global results running output
+    set text [dict get $output $key][read $channel]
     if {[catch {close $channel} message]} {
         # signoff sim exits 1 when a row is missed; such a run is whole and timed, and its
         # missed rows are listed below the table
         set missed [regexp -all -inline -line {^row \S+, missed.*$} $text]
-        if {[llength $missed] > 0 && [regexp {cpu [0-9.]+ [0-9.]+} $text]} {
+        if {[llength $missed] > 0} {
             dict set results $key output $text
             dict set results $key missed $missed
         } else {
@@ -36,16 +36,19 @@ foreach bench $benches {
     foreach corner $corners { lappend queue [list $bench $corner] }
 }
 set results {}
+set output {}
 set running 0
 foreach item $queue {
     while {$running >= $jobs} { vwait running }
     lassign $item bench corner
     set out [file join $root ${bench}_$corner]
-    set command [list /usr/bin/time -f "cpu %U %S" signoff sim signoff/gumsleep.toml $bench --corner $corner --out $out]
+    set command [list /usr/bin/time -o $out.cpu -f "cpu %U %S" \
+            signoff sim signoff/gumsleep.toml $bench --corner $corner --out $out]
     set channel [open "|$command 2>@1" r]
     fconfigure $channel -blocking 0
+    dict set output $item ""
     fileevent $channel readable [list apply {{key channel} {
-        if {[eof $channel]} { finished $key $channel } else { read $channel }
+        if {[eof $channel]} { finished $key $channel } else { dict append ::output $key [read $channel] }
     }} $item $channel]
     incr running
 }
@@ -80,14 +83,16 @@ foreach item $queue {
         continue
     }
     set text [dict get $entry output]
-    if {![regexp {cpu ([0-9.]+) ([0-9.]+)} $text -> user system]} {
-        lappend failures "$bench at $corner: no CPU time in its output"
+    set out [file join $root ${bench}_$corner]
+    if {[catch {set channel [open $out.cpu]; set times [read $channel]; close $channel}] ||
+            ![regexp {cpu ([0-9.]+) ([0-9.]+)} $times -> user system]} {
+        lappend failures "$bench at $corner: no CPU time in $out.cpu"
         continue
     }
     if {[regexp -line {no value|not measured|ngspice:} $text line]} {
         lappend failures "$bench at $corner: $line"
     }
-    set folder [file join $root ${bench}_$corner spec $bench $corner]
+    set folder [file join $out spec $bench $corner]
     if {[catch {simulated $folder} seconds]} {
         lappend failures "$bench at $corner: $seconds"
         continue
