@@ -4,6 +4,13 @@
 
 Ven en_in 0 pwl(0 0 5u 0 5.001u {vddl})
 
+* Backward Euler. With gear of order 2 ngspice stopped ('timestep too small' at an npn13G2 of
+* gs_igen) on the breakpoint of the EN fall at tt, and at the timer's power-down at tt and
+* ff_hot (doc/design-notes.md). The figures are currents 100 us after EN fell; at ff_hot, where
+* the order-2 run finished, stopped_ipd moved by under 0.01 %. It costs several times the CPU
+* time (runs/cost.md).
+.options maxord=1
+
 * Bench switches that hold one bank at 0 V, so its comparator never trips and the clock stops
 * with that bank ramping. Bank A and bank B stop the clock in opposite phases.
 Vhold_a hold_a 0 pwl(0 0 1 0)
@@ -22,9 +29,12 @@ let high = @vvdd[pwl]
 let vhigh = high[3]
 let cap = @vstepcap[dc]
 
-* The edges set from here on get no breakpoint of their own, so they are 20 ns long.
+* Each bank runs twice: once to find the second CLK rise, then again from 0 with the hold
+* switch and the EN fall placed from that time, so that the simulator breaks at their edges.
+* Edges altered into a running transient get no breakpoint, and the stops they caused at the
+* EN fall are in doc/design-notes.md.
 foreach bank 1 2
-  * run to the second CLK rise, hold bank A (run 1) or B (run 2), drop EN 70 us later
+  * to the second CLK rise
   stop when v(clk) gt $&half
   tran 50n 800u 0 $&cap
   delete all
@@ -35,19 +45,19 @@ foreach bank 1 2
   resume
   delete all
   let now = time[length(time) - 1]
+  * hold bank A (run 1) or B (run 2) 1 us later, drop EN 70 us later, run 102 us past that
   let hold = now + 1u
   let holdb = hold + 20n
   let off = now + 70u
   let offb = off + 20n
-  let stop = off + 100u
+  let stop = off + 102u
   let gate_a = vhigh * ($bank = 1)
   let gate_b = vhigh * ($bank = 2)
+  reset
   alter @vhold_a[pwl] = [ 0 0 $&hold 0 $&holdb $&gate_a ]
   alter @vhold_b[pwl] = [ 0 0 $&hold 0 $&holdb $&gate_b ]
   alter @ven[pwl] = [ 0 0 5u 0 5.001u $&level $&off $&level $&offb 0 ]
-  stop when time gt $&stop
-  resume
-  delete all
+  tran 50n $&stop 0 $&cap
   wrdata stopped_{$bank}.txt v(en) v(clk) i(vvdd) i(vvddl)
   alter @vhold_a[pwl] = [ 0 0 1 0 ]
   alter @vhold_b[pwl] = [ 0 0 1 0 ]

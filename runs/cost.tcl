@@ -89,11 +89,16 @@ foreach item $queue {
         lappend failures "$bench at $corner: no CPU time in $out.cpu"
         continue
     }
-    if {[regexp -line {no value|not measured|ngspice:} $text line]} {
+    if {[regexp -line {^.*(?:no value|not measured|ngspice:).*$} $text line]} {
         lappend failures "$bench at $corner: $line"
     }
-    set folder [file join $out spec $bench $corner]
-    if {[catch {simulated $folder} seconds]} {
+    # one run folder under the bench, named by the corner and any setting the row adds (temp=27)
+    set folders [glob -nocomplain -type d -directory [file join $out spec $bench] *]
+    if {[llength $folders] != 1} {
+        lappend failures "$bench at $corner: [llength $folders] run folders under [file join $out spec $bench], not one"
+        continue
+    }
+    if {[catch {simulated [lindex $folders 0]} seconds]} {
         lappend failures "$bench at $corner: $seconds"
         continue
     }
