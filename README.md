@@ -36,53 +36,82 @@ capacitor trim covers more than +/-25 %. The analog core runs on sg13_hv devices
 ## Results
 
 Every row of the specification's lock, with its limit and the figure that `signoff run` printed
-for it. Every figure comes from the schematic, since no block is drawn yet.
+for it in CI. gs_igen is drawn (`layout/gs_igen.tcl`) and every whole-circuit bench simulates its
+capacitance-only extraction; the other blocks are their schematics. The source column says which.
 
-The run is `.ci/run` in a fresh clone of commit 68941d0 on this machine (8 cores, 28.2 min of
-wall time). Its `signoff run` ended SIGNOFF OPEN: everything that failed stands in
-`signoff/pending`. The worst corner is named. TC code 5, trim code 64.
+The run is `.ci/run` in a fresh clone of commit CICOMMIT on this machine (8 cores, CIWALL min of
+wall time, with an empty HOME). Its `signoff run signoff/gumsleep.toml` ended SIGNOFF OPEN:
+everything that failed stands in `signoff/pending`. `signoff run signoff/gs_igen.toml` ended
+SIGNOFF PASS. The worst corner is named. TC code 4, trim code 64.
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
-| osc_tt (f error, typical) | -3 to +3 % | -0.65 % | tt | schematic |
-| osc (f error, every corner) | -25 to +25 % | -17.81 % to +22.35 % | ss_cold, ff_hot | schematic |
-| trim (reach, least side) | at least 25 % | 27.22 % (down; up is 61.9 %) | ff_hot | schematic |
-| drift, -40 to 85 C | at most 1.5 % | 0.188 % (0.154 tt, 0.111 ss_cold) | ff_hot | schematic; the row asks for gs_igen extracted, which is not drawn yet |
-| line, 3.0 to 3.6 V at 27 C | at most 0.3 % | 0.214 % at tt; 0.168 % and 0.282 % from the same runs measured outside signoff (`runs/line_27c.md`) | ff_hot | schematic; pending (`tool:`) at ss_cold and ff_hot |
-| wake | at most 150 us | 73.58 us | ss_cold | schematic |
-| ipd, 85 C, ff, 3.6 V | at most 50 nA | 2.29 nA (VDD 2.04, VDDL 0.25) | ff_hot | schematic |
-| iactive | at most 10 uA | 4.55 uA | tt | schematic |
-| untrim, 3 sigma of 30 seeds | -6 to +6 % | -2.12 % to +0.97 % | tt | schematic |
+| osc_tt (f error, typical) | -3 to +3 % | -1.86 % | tt | gs_igen extracted |
+| osc (f error, every corner) | -25 to +25 % | -18.70 % to +20.70 % | ss_cold, ff_hot | gs_igen extracted |
+| trim (reach, least side) | at least 25 % | 27.25 % | ff_hot | gs_igen extracted |
+| drift, -40 to 85 C | at most 1.5 % | 0.212 % (0.154 tt, 0.076 ff_hot) | ss_cold | gs_igen extracted |
+| line, 3.0 to 3.6 V at 27 C | at most 0.3 % | 0.211 % (0.144 tt, 0.100 ss_cold) | ff_hot | gs_igen extracted |
+| wake | at most 150 us | 72.28 us | ss_cold | gs_igen extracted |
+| ipd, 85 C, ff, 3.6 V | at most 50 nA | 2.28 nA (VDD 2.03, VDDL 0.25) | ff_hot | gs_igen extracted |
+| iactive | at most 10 uA | 4.45 uA | tt | gs_igen extracted |
+| untrim, 3 sigma of 30 seeds | -6 to +6 % | -3.62 % to -0.59 % | tt | gs_igen extracted |
 | cal (after calibration) | -0.5 to +0.5 % | not built | | model, pending |
 | model_agree | at most 0.5 % | not built | | model, pending |
-| drift_stretch | at most 0.75 % | 0.188 % | ff_hot | schematic |
-| ipd_stretch | at most 10 nA | 2.29 nA | ff_hot | schematic |
-| startup | at most 100 us | 5.23 us | ss_cold | schematic, gs_igen alone |
-| stab (loop margin) | at least 3 dB | 5.88 dB | ss_cold | schematic, gs_igen alone |
+| drift_stretch | at most 0.75 % | 0.212 % | ss_cold | gs_igen extracted |
+| ipd_stretch | at most 10 nA | 2.28 nA | ff_hot | gs_igen extracted |
+| startup | at most 100 us | 7.02 us | ss_cold | gs_igen alone, extracted |
+| stab (loop margin) | at least 3 dB | 5.82 dB | ss_cold | gs_igen alone, extracted |
 | logic, logic_reset | 0 | not built | | pending |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | pending |
 
 The project's own rows, from the design review, in the same run:
 
-| row | limit | figure | worst corner |
-|---|---|---|---|
-| ramp_start | at most 0.5 mV | 0.521 mV (pending) | ff_hot |
-| pd_entry_pulse (shortest CLK high pulse / T/2) | at least 0.4 | 0.99995 | tt |
-| pd_entry_stops | 0 | 0 | all |
-| pd_level | at most 10 mV | 0.0007 mV | ff_hot |
-| reenable (1 us power-down) | at most 150 us | 59.0 us | ss_cold |
-| reenable_late | at most 150 us | 73.7 us | ss_cold |
-| comp_delay | at most 300 ns | 199.2 ns | ss_cold |
-| comp_delay_temp | at most 30 ns | 13.9 ns | ff_hot |
-| npn_dvbe | at most 2 % | 1.51 % | ss_cold |
-| npn_dvbe_dt | -2.0 to -1.2 mV/K | -1.44 to -1.48 mV/K | |
-| shift | 0 | 0 | all |
+| row | limit | figure | worst corner | source |
+|---|---|---|---|---|
+| ramp_start | at most 0.5 mV | 0.196 mV | ff_hot | gs_igen extracted |
+| line_plan | at most 0.1 % | 0.211 % (0.144 tt, 0.100 ss_cold), pending | ff_hot | gs_igen extracted |
+| pd_entry_pulse (shortest CLK high pulse / T/2) | at least 0.4 | 0.9996 | ff_hot | gs_igen extracted |
+| pd_entry_stops | 0 | 0 | all | gs_igen extracted |
+| pd_level | at most 10 mV | 0.0007 mV | ff_hot | gs_igen extracted |
+| ipd_vdd, ipd_vddl | at most 5 and 3 nA | 2.03 and 0.25 nA | ff_hot | gs_igen extracted |
+| reenable (1 us power-down) | at most 150 us | 58.9 us | ss_cold | gs_igen extracted |
+| reenable_late | at most 150 us | 71.9 us | ss_cold | gs_igen extracted |
+| stopped_ipd, stopped_clk (clock stopped, 100 us after EN fell) | at most 50 nA and 10 mV | STOPPEDFIG | | gs_igen extracted |
+| comp_delay | at most 300 ns | 199.2 ns | ss_cold | schematic |
+| comp_delay_temp | at most 30 ns | 13.9 ns | ff_hot | schematic |
+| comp_delay_sigma (30 seeds) | at most 67 ns | 38.7 ns | tt | schematic |
+| npn_dvbe | at most 2 % | 1.51 % | ss_cold | kit devices |
+| npn_dvbe_dt | -2.0 to -1.2 mV/K | -1.44 to -1.48 mV/K | | kit devices |
+| npn_dvbe_mc (sigma/mean, 30 seeds) | at most 0.1 | 0.050 | tt | kit devices |
+| ramp_start_mc (30 seeds) | at most 0.5 mV | 0.078 mV | tt | gs_igen extracted |
+| shift | 0 | 0 | all | schematic |
 
-The planted fault (`tests/faults/startup_open.patch`) was caught by `startup`. One simulated
-period of the whole circuit costs 18.9 CPU-s at tt (`runs/cost.md`), over the 7 CPU-s budget.
+`m=` copies of a kit device share one mismatch draw in these models, so the untrimmed spread
+overstates what the bank capacitors and the PTAT legs contribute. gs_igen is simulated from its
+extraction, where every device is an instance of its own.
+
+The planted faults were caught: `tests/faults/igen_kick_open.patch` (the start-up kick device's
+drain left unwired in the layout script) by `startup` in `signoff/gs_igen.toml`, and
+`tests/faults/comp_inputs_swapped.patch` by `comp_delay`. gs_igen alone passes DRC, LVS and its
+extraction, and `make rules` finds no LU.b or wide-metal spacing violation on it.
+
+Records outside CI, each in `runs/` with its generator, all with gs_igen extracted:
+
+| record | what it shows |
+|---|---|
+| `runs/timestep.md` | 20 ns is the largest converged step cap (halving it moves f by under 0.02 %) at tt, ss_cold and ff at -40 C; recorded with TC code 5 before the line changes |
+| `runs/tc_sweep.md` | drift at tt against TC code: code 4 best at 0.154 % |
+| `runs/drift_mc.md` | drift at tt over 10 mismatch seeds: worst seed 2 at 0.273 % |
+| `runs/crossings.md` | 64 runs at 17 crossings of the ranges: all finished; ramp_start 0.50008 mV at ss_bcs_hot and line_plan at four MOS corners missed (pending) |
+| `runs/line_parts.md` | the period split into ramps, comparators and swaps at 3.0 and 3.6 V |
+| `runs/cost.md` | COSTLINE |
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
 which CI prints.
+
+![gs_igen as drawn](doc/gs_igen_layout.png)
+
+`doc/gs_igen_layout.png` is made by `layout/picture.py` from `build/layout/gs_igen.gds`.
 
 ## Use
 

@@ -95,12 +95,24 @@ schematic; the records in `runs/` name their own runs.
   and 4.3 ns). One shifter alone stops flipping below about 0.85 V, where the hv NMOS threshold
   rather than the load ratio sets the limit. Under signoff the same bench forces 3.6 V and 1.08 V
   at each locked corner.
-- **Power-down waited for a running clock.** A fall of EN was taken at the next fall of ck_hv, so
-  a clock that had stopped kept the bias on at uA. While EN is low and the enable still waits, the
+- **Power-down waited for a running clock.** A fall of EN was taken at the next fall of ck_hv, so a
+  clock that had stopped kept the bias on at uA. While EN is low and the enable still waits, the
   bias-good current is now steered from its own capacitor, which keeps its charge, into a mirror
-  that discharges a 0.66 pF timer node. The node crosses VDD/2 about 45 us (1.5 T) after EN fell
-  and clears the enable flop by itself. The `stopped` bench holds one bank at 0 V from outside the
-  IP, drops EN, and reads the supply current 100 us later.
+  that discharges a 0.66 pF timer node. The node crosses VDD/2 about 45 us (1.5 T) after EN fell,
+  and the enable flop clears itself when the node reaches the next inverter's threshold (see below).
+  The `stopped` bench holds one bank at 0 V from outside the IP, drops EN, and reads the supply
+  current 100 us later.
+
+- **The stopped-clock timer trips late and draws a crowbar while it waits.** In the `stopped` bench
+  the timer node falls at about 34 mV/us at tt and trips the enable flop when it reaches the first
+  inverter's threshold near 1.3 V: 57 us after EN fell at tt (1.8 T) and about 87 us at ss_cold (2.3
+  T), later than the 1.5 T planned, so at ss_cold the 10 us window that ends 100 us after EN fell
+  still holds the tail of the power-down (2.0 nA, against 0.02 nA in `ipd`). While the node fell,
+  the supply current rose by 2 uA at tt and 1.6 uA at ss_cold, as the crowbar of the long first
+  inverter would; at the trip the minimum second inverter's output sat mid-rail and the supply
+  current reached 73 uA at tt before that run stopped. Positive feedback from the first inverter's
+  output onto the timer node, enabled only while waiting, was tried; it did not clear the simulator
+  stops below and is not in the circuit. The trip point and the crowbar are open.
 
 ## Whole oscillator
 
@@ -173,6 +185,18 @@ schematic; the records in `runs/` name their own runs.
   The row stays unmet in `signoff/pending` with its best figure. Reaching 0.1 % needs NMOS cascodes
   on MN2 and MN3 of gs_igen with a bias of their own, and a clamp release that does not follow VDD
   yet keeps the ramp start.
+- **The stopped-clock bench stopped in ngspice.** With the line changes in, CI's `stopped` runs
+  ended with 'timestep too small' at an npn13G2 of gs_igen (Q1, or at ff_hot a unit of Q2) at tt and
+  ff_hot, and at ss_cold the run ended 10 ns short of its measuring window. The stops came at the EN
+  fall and at the timer's power-down. Runs of `stopped`, one corner each, moved the stop but did not
+  clear it at both corners: step caps of 10, 15, 20 and 30 ns; EN fall edges of 0.2, 1 and 5 us;
+  `trtol=1 chgtol=1e-16`; the timer feedback above; and a second run from 0 in which the hold and
+  the EN fall are set before the transient starts, so that they get breakpoints (the altered edges
+  of the first version had none). That last one cleared ff_hot, but tt then stopped on the
+  breakpoint at the start of the EN fall, where nothing in gs_igen moves. Backward Euler
+  (`maxord=1`) on top of it ran every corner to the end, and the bench now uses both. The window now
+  ends 2 us before the run does. What in the VBIC model or the solver makes the order-2 step fail
+  there was not found.
 - **Crossings of the ranges** (`runs/crossings.md`, `make crossings`, outside CI). Each block's
   shortest bench ran once at 17 crossings: slow MOS cold and fast MOS hot at 3.0 V, slow MOS with
   fast passives and the reverse, each MOS corner of the kit for the line bench and the up-shifters,
@@ -189,9 +213,12 @@ schematic; the records in `runs/` name their own runs.
   code 4. With gs_igen extracted, its MN1 and MN2 at 8 um and the RC Qd delay, the same sweep
   (`runs/tc_sweep.md`) puts code 4 best again at 0.154 %, against 0.255 % for code 5. The
   benches' default is code 4.
-- **Simulation cost over its budget.** With the 20 ns step limit and the tolerances above, one
-  simulated period of the whole circuit costs 18.9 CPU-s at tt (`runs/cost.md`), against the
-  7 CPU-s budget. CI still finished in 28.2 min on 8 cores, because signoff runs the benches in
-  parallel. On a 2-core machine it would take about two hours, which is over CI's limit, so the
-  cost has to come down before the corners are closed: the 20 ns limit is the first thing to
-  revisit, once the cause of the Q1 stops is known.
+- **Simulation cost over its budget.** Every whole-circuit run now stops at the fifth CLK rise
+  after EN (or at its own last edge) and saves only what it measures, but with the 20 ns step cap
+  and the tolerances above one simulated period still costs 18 to 24 CPU-s in the frequency
+  benches, and 27.2 CPU-s over all of them, against the 7 CPU-s target (`runs/cost.md`,
+  `make cost`). The stopped-clock bench, with its second run and backward Euler, costs 56 to 86
+  CPU-s a period and is the longest single run (1149 CPU-s at ss_cold). The whole-circuit CPU,
+  with 30 osc runs standing in for untrim, is 25.8 min over 8 cores. The 20 ns cap is the
+  converged one (`runs/timestep.md`), and the tighter solver options are there for the Q1 stops,
+  so the cause of those stops is the next thing to find for the cost.
