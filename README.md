@@ -39,7 +39,7 @@ Every row of the specification's lock, with its limit and the figure that `signo
 for it in CI. gs_igen is drawn (`layout/gs_igen.tcl`) and every whole-circuit bench simulates its
 capacitance-only extraction; the other blocks are their schematics. The source column says which.
 
-The run is `.ci/run` in a fresh clone of commit CICOMMIT on this machine (8 cores, CIWALL min of
+The run is `.ci/run` in a fresh clone of commit c700ccf on this machine (8 cores, 36.3 min of
 wall time, with an empty HOME). Its `signoff run signoff/gumsleep.toml` ended SIGNOFF OPEN:
 everything that failed stands in `signoff/pending`. `signoff run signoff/gs_igen.toml` ended
 SIGNOFF PASS. The worst corner is named. TC code 4, trim code 64.
@@ -76,7 +76,7 @@ The project's own rows, from the design review, in the same run:
 | ipd_vdd, ipd_vddl | at most 5 and 3 nA | 2.03 and 0.25 nA | ff_hot | gs_igen extracted |
 | reenable (1 us power-down) | at most 150 us | 58.9 us | ss_cold | gs_igen extracted |
 | reenable_late | at most 150 us | 71.9 us | ss_cold | gs_igen extracted |
-| stopped_ipd, stopped_clk (clock stopped, 100 us after EN fell) | at most 50 nA and 10 mV | STOPPEDFIG | | gs_igen extracted |
+| stopped_ipd, stopped_clk (clock stopped, 100 us after EN fell) | at most 50 nA and 10 mV | 2.28 nA (0.078 tt, 2.02 ss_cold); CLK 0.0007 mV | ff_hot | gs_igen extracted |
 | comp_delay | at most 300 ns | 199.2 ns | ss_cold | schematic |
 | comp_delay_temp | at most 30 ns | 13.9 ns | ff_hot | schematic |
 | comp_delay_sigma (30 seeds) | at most 67 ns | 38.7 ns | tt | schematic |
@@ -89,6 +89,10 @@ The project's own rows, from the design review, in the same run:
 `m=` copies of a kit device share one mismatch draw in these models, so the untrimmed spread
 overstates what the bank capacitors and the PTAT legs contribute. gs_igen is simulated from its
 extraction, where every device is an instance of its own.
+
+CI's wall time is over the 30 minutes planned: the whole-circuit CPU is 25.8 min over 8 cores
+(`runs/cost.md`), and the three `stopped` runs, about 19 min each, started some 17 min into the
+run, so they set its end.
 
 The planted faults were caught: `tests/faults/igen_kick_open.patch` (the start-up kick device's
 drain left unwired in the layout script) by `startup` in `signoff/gs_igen.toml`, and
@@ -104,7 +108,7 @@ Records outside CI, each in `runs/` with its generator, all with gs_igen extract
 | `runs/drift_mc.md` | drift at tt over 10 mismatch seeds: worst seed 2 at 0.273 % |
 | `runs/crossings.md` | 64 runs at 17 crossings of the ranges: all finished; ramp_start 0.50008 mV at ss_bcs_hot and line_plan at four MOS corners missed (pending) |
 | `runs/line_parts.md` | the period split into ramps, comparators and swaps at 3.0 and 3.6 V |
-| `runs/cost.md` | COSTLINE |
+| `runs/cost.md` | CPU of every whole-circuit bench at each corner: 27.2 CPU-s a simulated period over all of them against the 7 CPU-s target, 25.8 min of whole-circuit CPU over 8 cores with untrim estimated, longest single run 1149 CPU-s (`stopped` at ss_cold) |
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
 which CI prints.

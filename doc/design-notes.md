@@ -182,6 +182,8 @@ schematic; the records in `runs/` name their own runs.
      stack), on top of 2, at tt: line 0.1448 % but a ramp start of 0.697 mV against 0.5 mV; 80 fF
      gave 0.1337 % and 1.319 mV, 750 kohm 0.1204 % and 1.668 mV. A slower release lets the bank
      start higher, so this was dropped.
+  With TC code 4 (below) CI's run gives 0.211 % at ff_hot, 0.144 % at tt and 0.0998 % at ss_cold,
+  and `runs/line_parts.md` puts -0.151 % of the -0.211 % at ff (3.6 V, 27 C) in the ramps.
   The row stays unmet in `signoff/pending` with its best figure. Reaching 0.1 % needs NMOS cascodes
   on MN2 and MN3 of gs_igen with a bias of their own, and a clamp release that does not follow VDD
   yet keeps the ramp start.
