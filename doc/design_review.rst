@@ -34,8 +34,8 @@ First round
      - high
      - Steer into the new bank while it is still clamped, open the old steering, then release the
        new bank and clamp the old one (``gs_latch`` phases, clamps decoded in ``gs_cap``).
-     - ``osc.ramp_start_mv`` below 0.5 mV at every corner (0.52 mV at ff_hot on the schematic in the CI run of
-       commit 68941d0, open in ``signoff/pending``); ``line``; ``model_agree`` once the model exists.
+     - ``osc.ramp_start_mv`` below 0.5 mV at every corner (0.196 mV at ff_hot with gs_igen
+       extracted in the CI run of commit c700ccf); ``line``; ``model_agree`` once the model exists.
    * - DR3
      - Untrimmed frequency at ff_hot reaches +25.7 % when typical sits anywhere in its window.
      - medium
@@ -117,7 +117,7 @@ Second round
      - medium
      - TRIM follows the controller only while it is busy; the registers store the final code on
        done without error, and otherwise the previous code returns.
-     - Not built yet: the rule stands in the trim controller's entry in ``signoff/pending``.
+     - Not built yet: the rule stands in the ``gs_trim_hold`` entry in ``signoff/pending``.
 
 Review of the first whole circuit
 ---------------------------------

@@ -35,11 +35,11 @@ schematic; the records in `runs/` name their own runs.
   came out 30 to 50 % wrong. Gear with reltol 1e-4 agrees with the operating point within 0.03 %.
 - **I_P moved 1.0 % with VDD.** MN2's drain is vgp, which follows VDD, while MN1's drain is vgn,
   which does not. Drain-induced barrier lowering in MN2 then offsets pb from qa: 0.95 mV at 3.0 V
-  and 1.51 mV at 3.6 V in an operating point of gs_igen alone at tt, so the loop current rose
-  1.01 %. At L = 8 um (W = 40 um for the same density) the change is 0.46 %. The rest comes from
-  impact ionisation in MN3 (about 0.04 %) and the PTAT legs (about 0.02 %). An NMOS cascode on MN3
-  with its gate on vgn put MN3 in triode (31 mV of Vds) and was not kept; cascodes on MN2 and MN3
-  need a bias of their own.
+  and 1.51 mV at 3.6 V in an operating point of gs_igen alone on its schematic at tt, so the loop
+  current rose 1.01 %. At L = 8 um (W = 40 um for the same density) the change is 0.46 %. The rest
+  comes from impact ionisation in MN3 (about 0.04 %) and the PTAT legs (about 0.02 %). An NMOS
+  cascode on MN3 with its gate on vgn put MN3 in triode (31 mV of Vds) and was not kept; cascodes on
+  MN2 and MN3 need a bias of their own.
 - **A dc analysis after a tran in the same deck settled to wrong points** (I_ch moved 5 % with its
   drain voltage). `benches/igen.sp` runs its transient last.
 
@@ -165,8 +165,9 @@ schematic; the records in `runs/` name their own runs.
   worst ramp by less than 0.1 mV. Slowing the release instead, with the clamp pull-downs at 18 um
   instead of 12 um, gave 0.087, 0.108 and 0.150 mV at tt, ss_cold and ff_hot (`signoff sim` of
   `osc` at each corner with gs_igen extracted). 24 um overshot to +0.44 mV at ff_hot.
-- **Line of 0.21 % at tt against the plan's 0.1 %** (`line_plan`). A scratch split of the period
-  at tt, before the changes below, put -0.092 % of the -0.209 % period change from 3.0 to 3.6 V in
+- **Line of 0.21 % at tt against the plan's 0.1 %** (`line_plan`). A split of the period at tt
+  from a scratch copy of the line bench in ngspice (gs_igen extracted, not kept), before the
+  changes below, put -0.092 % of the -0.209 % period change from 3.0 to 3.6 V in
   the ramps (slope +0.270 %, vth +0.177 %) and -0.117 % in the rest: the comparator delay fell by
   3.1 ns a half, and the gap from a comparator output to the next ramp fell from 62.0 to 46.7 ns
   a period (the Qd delay and the clamp release). `make line-parts` records the same split for the
@@ -179,7 +180,7 @@ schematic; the records in `runs/` name their own runs.
      +0.129 %) and -0.078 % in the rest (comparator -2.5 ns a half, the clamp release still 9.7 ns
      earlier a half).
   3. The clamp release set by an RC as well (rhigh 375 kohm and a 40 fF MIM after a 0.5/1 um
-     stack), on top of 2, at tt: line 0.1448 % but a ramp start of 0.697 mV against 0.5 mV; 80 fF
+     stack), on top of 2, at tt with gs_igen extracted: line 0.1448 % but a ramp start of 0.697 mV against 0.5 mV; 80 fF
      gave 0.1337 % and 1.319 mV, 750 kohm 0.1204 % and 1.668 mV. A slower release lets the bank
      start higher, so this was dropped.
   With TC code 4 (below) CI's run gives 0.211 % at ff_hot, 0.144 % at tt and 0.0998 % at ss_cold,
