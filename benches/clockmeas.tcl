@@ -1,12 +1,14 @@
 # Clock figures from the waveforms that the oscillator benches write with wrdata.
 #
-# usage: tclsh benches/clockmeas.tcl MODE   (osc trim drift line ipd runt reenable stopped)
+# usage: tclsh benches/clockmeas.tcl MODE (osc trim drift line ipd runt reenable stopped trimstep)
 # The files are read from $SIGNOFF_DIR; logic levels are judged at half of $SIGNOFF_VDDL.
 # Every figure is printed as "name = number"; anything missing or unreadable exits 1.
 
 namespace eval clockmeas {
     variable nominal_hz 32768.0
     variable settle_tol 0.01
+    variable step_tol 0.001
+    variable step_settle_tol 0.0005
 }
 
 proc clockmeas::fail {message} {
@@ -353,8 +355,107 @@ proc clockmeas::stopped {dir} {
     emit stopped_clk_mv [expr {$highest * 1e3}]
 }
 
+# Periods from rise first to rise last after a trim step. The settled period is the mean of the
+# last two. Every period up to the last one off by more than step_tol counts, because that is how
+# many the trim controller must discard even if one in between happens to fit.
+proc clockmeas::step_periods {rises first last code} {
+    variable step_tol
+    variable step_settle_tol
+    set periods {}
+    for {set k $first} {$k < $last} {incr k} {
+        lappend periods [expr {[lindex $rises [expr {$k + 1}]] - [lindex $rises $k]}]
+    }
+    if {[llength $periods] < 5} {
+        fail "only [llength $periods] CLK periods at code $code after the step, not 5"
+    }
+    set a [lindex $periods end-1]
+    set b [lindex $periods end]
+    if {abs($b / $a - 1.0) > $step_settle_tol} {
+        fail [format "code %s has not settled: its last two periods differ by %.4f %%" $code [expr {($b / $a - 1.0) * 100.0}]]
+    }
+    set settled [expr {($a + $b) / 2.0}]
+    set count 0
+    set worst 0.0
+    set index 0
+    foreach period $periods {
+        incr index
+        set off [expr {abs($period / $settled - 1.0)}]
+        if {$off > $step_tol} { set count $index }
+        set worst [expr {max($worst, $off)}]
+    }
+    return [list $settled $count [expr {$worst * 100.0}]]
+}
+
+# index of the rise that starts the period holding time t
+proc clockmeas::landing {rises t} {
+    set found -1
+    set index 0
+    foreach rise $rises {
+        if {$rise <= $t} { set found $index }
+        incr index
+    }
+    if {$found < 0 || $found + 1 >= [llength $rises]} { fail "no whole CLK period around the trim step at $t" }
+    return $found
+}
+
+# the CLK half-period holding time t, as its length and the time from its first edge to t
+proc clockmeas::landing_half {edges t} {
+    set before ""
+    set after ""
+    foreach edge $edges {
+        if {$edge <= $t} { set before $edge } elseif {$after eq ""} { set after $edge }
+    }
+    if {$before eq "" || $after eq ""} { fail "no CLK edge on both sides of the trim step at $t" }
+    return [list [expr {$after - $before}] [expr {$t - $before}]]
+}
+
+# Trim code 64 to 0 and back while a bank ramps. TRIM6 is the only pin that moves between the
+# two codes, so its crossings once the clock runs time both steps. It also rises with the
+# supplies at power-on.
+proc clockmeas::trimstep {dir} {
+    set table [read_table [file join $dir trimstep.txt]]
+    set level [threshold]
+    set time [column $table time]
+    set clock [column $table v(clk)]
+    set trim [column $table v(trim6)]
+    set rises [crossings $time $clock $level rise]
+    if {[llength $rises] == 0} { fail "CLK never rises" }
+    set edges [lsort -real [concat $rises [crossings $time $clock $level fall]]]
+    set down {}
+    set up {}
+    foreach t [crossings $time $trim $level fall] {
+        if {$t > [lindex $rises 0]} { lappend down $t }
+    }
+    foreach t [crossings $time $trim $level rise] {
+        if {$t > [lindex $rises 0]} { lappend up $t }
+    }
+    if {[llength $down] != 1 || [llength $up] != 1} {
+        fail "TRIM6 falls [llength $down] and rises [llength $up] times while CLK runs, not once each"
+    }
+    set down [lindex $down 0]
+    set up [lindex $up 0]
+    if {$up <= $down} { fail "TRIM6 rises before it falls" }
+
+    # down to code 0 up to the period of the second step, then up to code 64 to the end
+    set down_first [landing $rises $down]
+    set up_first [landing $rises $up]
+    lassign [step_periods $rises $down_first $up_first 0] period0 down_count down_worst
+    lassign [step_periods $rises $up_first [expr {[llength $rises] - 1}] 64] period64 up_count up_worst
+    lassign [landing_half $edges $down] down_half down_elapsed
+    lassign [landing_half $edges $up] up_half up_elapsed
+
+    emit disturbed_periods [expr {max($down_count, $up_count)}]
+    emit worst_pct [expr {max($down_worst, $up_worst)}]
+    emit down_half_us [expr {$down_half * 1e6}]
+    emit down_elapsed_us [expr {$down_elapsed * 1e6}]
+    emit up_half_us [expr {$up_half * 1e6}]
+    emit up_elapsed_us [expr {$up_elapsed * 1e6}]
+    emit half64_us [expr {$period64 / 2.0 * 1e6}]
+    emit half0_us [expr {$period0 / 2.0 * 1e6}]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "clockmeas.tcl"} {
-    set modes {osc trim drift line ipd runt reenable stopped}
+    set modes {osc trim drift line ipd runt reenable stopped trimstep}
     if {[llength $argv] != 1 || [lindex $argv 0] ni $modes} {
         puts stderr "usage: tclsh benches/clockmeas.tcl ([join $modes |])"
         exit 2

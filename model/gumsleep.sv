@@ -15,9 +15,10 @@ module gumsleep_model (
     real ich = 0.42e-6;
     real td = 0.25e-6;
 
-    // Share of a removed trim unit's charge that leaves the ramp (1 when the unit's plates are
-    // shorted at once). Added units start discharged and share charge without loss.
-    real k_share = 1.0;
+    // A TRIM change during a ramp also takes charge from it: the switched units' bottom-plate
+    // parasitic, k_share times their capacitance at the ramp voltage. Fitted to the trimstep bench
+    // at tt (about 45 ns longer landing halves for a step of 64 units at 70 % of the ramp).
+    real k_share = 0.0104;
 
     // frequency multiplier for off-nominal testbench cases
     real scale = 1.0;
@@ -36,27 +37,27 @@ module gumsleep_model (
 
     task automatic load(input string path);
         integer file, count;
-        string name;
+        logic [4:0] seen;
+        string line, name;
         real value;
+        seen = '0;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "gumsleep_model: cannot open %s", path);
-        while (!$feof(file)) begin
-            count = $fscanf(file, "%s %f\n", name, value);
-            if (count == 2) begin
-                case (name)
-                    "c0": c0 = value;
-                    "cu": cu = value;
-                    "vth": vth = value;
-                    "ich": ich = value;
-                    "td": td = value;
-                    "k_share": k_share = value;
-                    default: $fatal(1, "gumsleep_model: unknown parameter %s in %s", name, path);
-                endcase
-            end else if (count != -1) begin
-                $fatal(1, "gumsleep_model: unreadable line in %s", path);
-            end
+        while ($fgets(line, file) != 0) begin
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+            count = $sscanf(line, "%s %f", name, value);
+            if (count != 2) $fatal(1, "gumsleep_model: unreadable line in %s: %s", path, line);
+            // if-else, since Icarus mis-compares strings in a case
+            if (name == "c0") begin c0 = value; seen[0] = 1; end
+            else if (name == "cu") begin cu = value; seen[1] = 1; end
+            else if (name == "vth") begin vth = value; seen[2] = 1; end
+            else if (name == "ich") begin ich = value; seen[3] = 1; end
+            else if (name == "td") begin td = value; seen[4] = 1; end
+            else if (name == "k_share") k_share = value;
+            else $fatal(1, "gumsleep_model: unknown parameter %s in %s", name, path);
         end
         $fclose(file);
+        if (seen != 5'b11111) $fatal(1, "gumsleep_model: %s lacks one of c0 cu vth ich td", path);
         if (c0 <= 0 || cu <= 0 || vth <= 0 || ich <= 0 || td < 0)
             $fatal(1, "gumsleep_model: parameters out of range in %s", path);
     endtask
@@ -72,14 +73,21 @@ module gumsleep_model (
     reg ramping = 0;
     event retime;
 
-    // A change of TRIM during a ramp: added units come in discharged, removed units take
-    // k_share of their charge with them.
+    // A change of TRIM during a ramp. Added units come in discharged and share the charge. The
+    // charge of removed units cancels between their own plates, which are tied together, so the
+    // ramp keeps its voltage.
     always @(trim) begin
         if (en && ramping) begin
+            real volts, switched;
             q = q + ich * scale * ($realtime - t_last) * 1e-9;
             t_last = $realtime;
-            if (capacitance(trim) < c_now)
-                q = q - k_share * (c_now - capacitance(trim)) * q / c_now;
+            volts = q / c_now;
+            switched = capacitance(trim) - c_now;
+            if (switched < 0) begin
+                switched = -switched;
+                q = volts * capacitance(trim);
+            end
+            q = q - k_share * switched * volts;
             c_now = capacitance(trim);
             -> retime;
         end

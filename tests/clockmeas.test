@@ -251,6 +251,138 @@ test drift-missing-end {a drift run without 85 C fails} -body {
     clockmeas::drift $dir
 } -returnCodes error -match glob -result {*no drift run at 85 C*}
 
+# Logic level at time t of a signal that starts at low or high and toggles at each of the given
+# times, with 2 ns edges
+proc toggled {t start times} {
+    set value $start
+    foreach edge $times {
+        if {$t >= $edge + 1e-9} {
+            set value [expr {1.2 - $value}]
+        } elseif {$t > $edge - 1e-9} {
+            set share [expr {($t - $edge + 1e-9) / 2e-9}]
+            return [expr {$value + (1.2 - 2.0 * $value) * $share}]
+        }
+    }
+    return $value
+}
+
+# CLK rising first at first and then toggling after each half-period of halves (a high half
+# first), TRIM6 falling at down and rising at up
+proc write_trimstep {path first halves down up} {
+    set clock_edges [list $first]
+    foreach half $halves { lappend clock_edges [expr {[lindex $clock_edges end] + $half}] }
+    set trim_edges [list $down $up]
+    set points {0.0}
+    foreach edge [concat $clock_edges $trim_edges] {
+        lappend points [expr {$edge - 1e-9}] $edge [expr {$edge + 1e-9}]
+    }
+    lappend points [expr {[lindex $clock_edges end] + 2e-6}]
+    set channel [open $path w]
+    puts $channel "time v(clk) v(trim6)"
+    foreach t [lsort -real -unique $points] {
+        puts $channel [format "%.12e %.9g %.9g" $t [toggled $t 0.0 $clock_edges] [toggled $t 1.2 $trim_edges]]
+    }
+    close $channel
+}
+
+# Half-periods for a run at code 64, a step down in the high half after the third rise and a step
+# up in the low half five periods later: two periods at 30 us, the given periods at code 0 (the
+# first split 14 us high), then the given periods at code 64 (the first 10 us high). The steps
+# land at 70 % of their halves.
+proc trimstep_case {path low_periods high_periods} {
+    set halves {15e-6 15e-6 15e-6 15e-6}
+    set first_low [lindex $low_periods 0]
+    lappend halves 14e-6 [expr {$first_low - 14e-6}]
+    foreach period [lrange $low_periods 1 end] { lappend halves [expr {$period / 2.0}] [expr {$period / 2.0}] }
+    set first_high [lindex $high_periods 0]
+    lappend halves 10e-6 [expr {$first_high - 10e-6}]
+    foreach period [lrange $high_periods 1 end] { lappend halves [expr {$period / 2.0}] [expr {$period / 2.0}] }
+    set start 40e-6
+    set down [expr {$start + 60e-6 + 0.7 * 14e-6}]
+    set up_fall [expr {$start + 60e-6 + [tcl::mathop::+ {*}$low_periods] + 10e-6}]
+    set up [expr {$up_fall + 0.7 * ($first_high - 10e-6)}]
+    write_trimstep $path $start $halves $down $up
+}
+
+proc trimstep_figures {dir} {
+    set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script trimstep]
+    set figures {}
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $out] {
+        lappend figures $name [format %.4g $value]
+    }
+    return $figures
+}
+
+test trimstep-known-answer {a step down stretched 20 % then 0.2 %, a step up into a mixed period} -body {
+    set dir [scratch]
+    trimstep_case [file join $dir trimstep.txt] {24e-6 20.04e-6 20e-6 20e-6 20e-6} {25e-6 30e-6 30e-6 30e-6 30e-6}
+    trimstep_figures $dir
+} -result {disturbed_periods 2 worst_pct 20 down_half_us 14 down_elapsed_us 9.8 up_half_us 15 up_elapsed_us 10.5 half64_us 15 half0_us 10}
+
+test trimstep-late-period {a stretched period after a good one still counts, with every period before it} -body {
+    set dir [scratch]
+    trimstep_case [file join $dir trimstep.txt] {24e-6 20e-6 20.03e-6 20e-6 20e-6} {30e-6 30e-6 30e-6 30e-6 30e-6}
+    dict get [trimstep_figures $dir] disturbed_periods
+} -result 3
+
+test trimstep-both-orders {count and worst are each the larger of the two steps, whichever step it is} -body {
+    set results {}
+    foreach {low high} {
+        {24e-6 20.06e-6 20e-6 20e-6 20e-6} {21e-6 30e-6 30e-6 30e-6 30e-6}
+        {26e-6 20e-6 20e-6 20e-6 20e-6} {24e-6 30.09e-6 30e-6 30e-6 30e-6}
+    } {
+        set dir [scratch]
+        trimstep_case [file join $dir trimstep.txt] $low $high
+        set figures [trimstep_figures $dir]
+        lappend results [dict get $figures disturbed_periods] [dict get $figures worst_pct]
+    }
+    set results
+} -result {2 30 2 30}
+
+test trimstep-short-run {a run that ends three periods after the step up fails} -body {
+    set dir [scratch]
+    trimstep_case [file join $dir trimstep.txt] {24e-6 20e-6 20e-6 20e-6 20e-6} {25e-6 30e-6 30e-6}
+    clockmeas::trimstep $dir
+} -returnCodes error -match glob -result {*only 3 CLK periods at code 64*}
+
+test trimstep-unsettled {a code whose last two periods still differ fails} -body {
+    set dir [scratch]
+    trimstep_case [file join $dir trimstep.txt] {24e-6 20e-6 20e-6 20e-6 20.02e-6} {25e-6 30e-6 30e-6 30e-6 30e-6}
+    clockmeas::trimstep $dir
+} -returnCodes error -match glob -result {*code 0 has not settled*}
+
+test trimstep-no-step-back {a TRIM6 that never rises again fails} -body {
+    set dir [scratch]
+    trimstep_case [file join $dir trimstep.txt] {24e-6 20e-6 20e-6 20e-6 20e-6} {25e-6 30e-6 30e-6 30e-6 30e-6}
+    set channel [open [file join $dir trimstep.txt]]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set channel [open [file join $dir trimstep.txt] w]
+    foreach line $lines {
+        if {[string is double -strict [lindex $line 0]] && [lindex $line 0] > 200e-6} { lset line 2 0 }
+        puts $channel $line
+    }
+    close $channel
+    clockmeas::trimstep $dir
+} -returnCodes error -match glob -result {*falls 1 and rises 0 times while CLK runs*}
+
+test trimstep-missing {a missing trim step waveform fails} -body {
+    set dir [scratch]
+    exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script trimstep
+} -returnCodes error -match glob -result {*no data file*}
+
+test trimstep-garbled {a trim step waveform with a word in it fails} -body {
+    set dir [scratch]
+    file copy [file join $cases clockmeas_trimstep_garbled.txt] [file join $dir trimstep.txt]
+    exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script trimstep
+} -returnCodes error -match glob -result {*is not a number*}
+
+test trimstep-no-trim {a trim step waveform without TRIM6 fails} -body {
+    set dir [scratch]
+    file copy [file join $cases clockmeas_trimstep_no_trim.txt] [file join $dir trimstep.txt]
+    exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script trimstep
+} -returnCodes error -match glob -result {*no column v(trim6)*}
+
 test missing-file {a missing waveform fails} -body {
     set dir [scratch]
     exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 SIGNOFF_VDD=3.3 tclsh $::script osc
