@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED  := $(wildcard signoff/*.limits.toml)
 GDS     := build/layout/gs_igen.gds
 
-.PHONY: osc sim test check signoff pending layout rules tc-sweep cost timestep drift-mc crossings line-parts clean
+.PHONY: osc sim test check signoff pending layout rules tc-sweep cost timestep drift-mc crossings line-parts logic flow clean
 
 # the whole oscillator at typical, with its figures
 osc: $(GDS)
@@ -61,6 +61,14 @@ crossings: $(GDS)
 # runs/line_parts.md
 line-parts: $(GDS)
 	tclsh runs/line_parts.tcl > runs/line_parts.md
+
+# gs_sar and gs_trim_hold: the self-checking bench and reset test in Icarus around the model
+logic:
+	tclsh tb/run.tcl
+
+# gs_sar and gs_trim_hold through the stock flow, timed at its slow and fast corners
+flow:
+	tclsh flow/run.tcl
 
 clean:
 	rm -rf build

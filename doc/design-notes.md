@@ -225,3 +225,26 @@ schematic; the records in `runs/` name their own runs.
   with 30 osc runs standing in for untrim, is 25.8 min over 8 cores. The 20 ns cap is the
   converged one (`runs/timestep.md`), and the tighter solver options are there for the Q1 stops,
   so the cause of those stops is the next thing to find for the cost.
+
+## Model
+
+- **A trim step shortens or lengthens only the half-period it lands in.** The plan expected the
+  charge of removed trim units to leave the ramp, which would have made that half longer than both
+  codes' halves. The off plates are tied to the ramp, so a removed unit's charge cancels between its
+  own plates and the ramp keeps its voltage; added units come in discharged and divide it. In the
+  `trimstep` bench (`signoff sim`, each locked corner) only the period that holds the step is off
+  the new code's settled period by more than 0.1 %, and the next is within 0.0003 %. Both
+  directions lose another 2 to 3 mV of ramp, about 45 ns at tt: the charge of the switched units'
+  bottom-plate parasitic, about 1 % of their capacitance at the ramp voltage. The model carries it
+  as `k_share` = 0.0104, fitted to the tt run (landing halves of 13.845 us for 64 to 0 at 10.885 us
+  into the half, and 15.595 us for 0 to 64 at 6.708 us); the model then gives 13.854 and 15.596 us.
+  The bench's post script first counted the rise of TRIM6 at power-on as a step; it now takes TRIM
+  crossings only once CLK runs.
+- **The comparator delay depends on the ramp's slope.** In the model bench's core runs at tt the
+  delay from a bank's crossing of vth to the next ck edge is 150 ns at code 0 and 192 ns at code
+  127, so a single t_d from their mean put 0.2 % of error on code 0. t_d is now the delay at code
+  64, and the rest of each half-period is counted as charge on the bank, so the delay's change with
+  the slope goes into C0 and Cu, which the line through codes 0, 64 and 127 takes up.
+- **Icarus compares strings wrongly in a case statement.** The model's parameter reader matched
+  `vth` as `c0`, with "operand width mismatch" from vvp. It uses an if-else chain, and a file that
+  lacks one of the five parameters is an error.
