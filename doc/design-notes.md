@@ -248,3 +248,27 @@ schematic; the records in `runs/` name their own runs.
 - **Icarus compares strings wrongly in a case statement.** The model's parameter reader matched
   `vth` as `c0`, with "operand width mismatch" from vvp. It uses an if-else chain, and a file that
   lacks one of the five parameters is an error.
+
+## Trim controller
+
+- **gs_sar is larger than the plan's estimate.** It synthesises to about 860 cells with 94 flops in
+  Yosys, against the plan's 40 flops and 150 gates, because the count, the count of the pair's
+  other code, the timeout and the SAR state each need their own register. A fixed 100 um core was
+  202 % full and global placement stopped (GPL-0301); the flow now sizes the core from a 40 %
+  utilisation. gs_sar sits in the switched domain, so its leakage is not in `ipd`.
+- **The platform's routing tracks are off the cell grid.** With them and the platform's 0.05
+  global-route adjustment, gs_sar's routing took 313 s. Tracks on the grid (0.48 um in x, 0.42 um in
+  y on Metal1 to Metal5) and an adjustment of 0.3 cut it to 114 s.
+- **The clock root drove 16 sinks.** With the root buffers 100 um apart, the clock tree of gs_sar
+  broke Liberty's fanout limit of 8 at its root; at 50 um the flow is clean.
+- **Weak bench cases.** With the discard cut to one period the bench first passed, because the
+  model's disturbance never reaches the second period; the ideal oscillator of the exact-count cases
+  now makes the two whole periods after a code change 300 reference cycles longer. A timeout that
+  left result unchanged went unseen while earlier runs had left result at 64; the stopped-clock case
+  now follows a good calibration. Icarus's `$isunknown` called every concatenation unknown, so the
+  reset test compares the reduction XOR with `1'bx`.
+- **The +/-30 % cases are inside the trim's reach below.** f(0) / f(64) is 1.63 and f(127) / f(64)
+  is 0.725, so at tt an oscillator 30 % slow calibrates to code 12 and one 30 % fast to code 110,
+  both without err. The bench works out each case's expectation from the model's period, and the
+  out-of-reach cases are -30 % at ss_cold and +30 % at ff_hot, which end in err with the previous
+  code kept.
