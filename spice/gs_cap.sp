@@ -12,13 +12,13 @@ XMIBP phbn phb VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.
 
 XMCAP1 clampa ph VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clamps within a few ns
 XMCAP2 clampa phbn VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clamps within a few ns
-XMCAN1 clampa ph stacka VSS sg13_hv_nmos w=0.3u l=18u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release, edge coupling into the bank stays under 0.2 mV
-XMCAN2 stacka phbn VSS VSS sg13_hv_nmos w=0.3u l=18u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release, edge coupling into the bank stays under 0.2 mV
+XMCAN1 clampa ph stacka VSS sg13_hv_nmos w=0.3u l=16u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release; at 18 um the ramp ran 0.5 mV before the 10 % gate level at ss, 85 C
+XMCAN2 stacka phbn VSS VSS sg13_hv_nmos w=0.3u l=16u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release; at 18 um the ramp ran 0.5 mV before the 10 % gate level at ss, 85 C
 
 XMCBP1 clampb phb VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clamps within a few ns
 XMCBP2 clampb phn VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clamps within a few ns
-XMCBN1 clampb phb stackb VSS sg13_hv_nmos w=0.3u l=18u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release, edge coupling into the bank stays under 0.2 mV
-XMCBN2 stackb phn VSS VSS sg13_hv_nmos w=0.3u l=18u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release, edge coupling into the bank stays under 0.2 mV
+XMCBN1 clampb phb stackb VSS sg13_hv_nmos w=0.3u l=16u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release; at 18 um the ramp ran 0.5 mV before the 10 % gate level at ss, 85 C
+XMCBN2 stackb phn VSS VSS sg13_hv_nmos w=0.3u l=16u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow release; at 18 um the ramp ran 0.5 mV before the 10 % gate level at ss, 85 C
 
 * trim complements
 * An off trim capacitor has its bottom plate tied to its ramp node instead of left floating, so it

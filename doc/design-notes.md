@@ -68,6 +68,14 @@ schematic; the records in `runs/` name their own runs.
 - **Ramp start of -1.2 and +1.7 mV.** Clamp injection with a fast edge, then a slow discharge of the
   old bank through a 1.5 um clamp, then -180 mV injected onto ich by a long steering switch. A 4 um
   clamp, a slow release edge and a small steering switch brought the start to 0.10 to 0.28 mV.
+- **Ramp start at slow MOS, fast passives and 85 C.** At that crossing (ss_bcs_hot, 3.0 V) the
+  clamp switch let go some 15 ns before its gate fell to 10 % of VDD, the moment the `osc` bench
+  takes as the release, and the ramp had run 0.50 mV by then, against 0.5 mV. With the release
+  pull-downs at 14 um instead of 18 um the gate falls faster: 0.35 mV there, but the edge then
+  couples into the bank and the first ramp at ff_hot started at -0.50 mV (tt -0.30 mV). At 16 um
+  every crossing of the `osc` bench lies within 0.41 mV (ss_bcs_hot 0.405, ff_wcs_cold 0.395,
+  ff_hot 0.344, tt 0.168 mV), from `signoff sim` runs of each; `runs/crossings.md` has the whole
+  set again.
 
 ## gs_iface
 
