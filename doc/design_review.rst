@@ -117,7 +117,7 @@ Second round
      - medium
      - TRIM follows the controller only while it is busy; the registers store the final code on
        done without error, and otherwise the previous code returns.
-     - Not built yet: the rule stands in the ``gs_trim_hold`` entry in ``signoff/pending``.
+     - Replaced by R3.1, which moves the stored code into gs_trim_hold in the always-on domain.
 
 Review of the first whole circuit
 ---------------------------------
@@ -199,6 +199,20 @@ Review of plan revision 2
      - severity
      - fix
      - covered by
+   * - R3.1
+     - TRIM came from a mux inside gs_sar, in the switched domain, which is off whenever the
+       crystal is, that is in every sleep interval. Its isolation clamps TRIM to code 0: +61 % at
+       tt, +33 % at ss_cold, +98 % at ff_hot. A register that loads TRIM on done would reload its
+       own old value, since TRIM already equals the stored code once busy falls.
+     - high
+     - gs_trim_hold in the always-on domain drives TRIM, the trial code while busy and the stored
+       code otherwise, and loads gs_sar's separate result port on done without err. busy and done
+       reach it through isolation that holds them low while the switched domain is off or in
+       reset. done rises while busy is still high, with trial equal to result.
+     - ``logic`` (``tb/gs_tb.sv``, case "domain off"): after a calibration the switched domain
+       goes off with gs_sar's outputs at their isolation value, then on again with rst_n held; 100
+       model periods in each state all lie within 0.5 % of 30.52 us and the stored code is
+       unchanged. The err cases check that the previous code is kept.
    * - R3.2
      - With gs_igen extracted, the stab bench's edit of ``XMP1 sp1 vgp`` matched nothing and its
        probe voided the run, and the start-up fault patched a schematic that is no longer
