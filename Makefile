@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED  := $(wildcard signoff/*.limits.toml)
 GDS     := build/layout/gs_igen.gds
 
-.PHONY: osc sim test check signoff pending layout rules tc-sweep cost timestep drift-mc crossings line-parts logic flow clean
+.PHONY: osc sim test check signoff pending layout rules tc-sweep cost timestep drift-mc crossings line-parts logic flow plots clean
 
 # the whole oscillator at typical, with its figures
 osc: $(GDS)
@@ -69,6 +69,12 @@ logic:
 # gs_sar and gs_trim_hold through the stock flow, timed at its slow and fast corners
 flow:
 	tclsh flow/run.tcl
+
+# the datasheet's curves from the run folders of a whole signoff run (gnuplot):
+# make plots RUN=build/signoff/gumsleep
+RUN ?= build/signoff/gumsleep
+plots:
+	tclsh doc/plots.tcl $(RUN)
 
 clean:
 	rm -rf build
