@@ -328,18 +328,29 @@ proc clockmeas::reenable {dir} {
     emit late_wake_us [expr {$wake_time * 1e6}]
 }
 
-# Power-down with the clock held from outside: supply current and CLK over the 10 us that end
-# 100 us after EN fell, the worst of the runs stopped_1.txt and stopped_2.txt
+# Power-down with the clock held from outside, the worst of the runs stopped_1.txt and
+# stopped_2.txt: supply current and CLK over the 10 us that end 100 us after EN fell, the time
+# from the fall of EN to the fall of the internal enable as a share of the nominal period, and
+# the highest supply current in between. That peak leaves out the last 100 ns before the enable
+# falls, where the timer's own trip switches the enable flop and the bias.
 proc clockmeas::stopped {dir} {
+    variable nominal_hz
+    if {![info exists ::env(SIGNOFF_VDD)] || ![string is double -strict $::env(SIGNOFF_VDD)]} {
+        fail "SIGNOFF_VDD is not set"
+    }
     set level [threshold]
+    set core_level [expr {$::env(SIGNOFF_VDD) / 2.0}]
     set current 0.0
     set highest 0.0
+    set entry 0.0
+    set peak 0.0
     foreach run {1 2} {
         set table [read_table [file join $dir stopped_$run.txt]]
         set time [column $table time]
         set off [crossings $time [column $table v(en)] $level fall]
         if {[llength $off] != 1} { fail "stopped_$run.txt: EN falls [llength $off] times, not once" }
-        set to [expr {[lindex $off 0] + 100e-6}]
+        set off [lindex $off 0]
+        set to [expr {$off + 100e-6}]
         set from [expr {$to - 10e-6}]
         set drawn [expr {-[mean $time [column $table i(vvdd)] $from $to] - [mean $time [column $table i(vvddl)] $from $to]}]
         set current [expr {max($current, $drawn)}]
@@ -350,9 +361,27 @@ proc clockmeas::stopped {dir} {
         foreach t $time v $clock {
             if {$t >= $from && $t <= $to} { set highest [expr {max($highest, abs($v))}] }
         }
+
+        # entry
+        set down ""
+        foreach t [crossings $time [column $table v(xdut.en_hv)] $core_level fall] {
+            if {$t > $off} { set down $t; break }
+        }
+        if {$down eq ""} { fail "stopped_$run.txt: the internal enable never falls after EN" }
+        set entry [expr {max($entry, ($down - $off) * $nominal_hz)}]
+
+        # peak while waiting
+        set first [expr {$off + 1e-6}]
+        set last [expr {$down - 100e-9}]
+        if {$last <= $first} { fail "stopped_$run.txt: the internal enable fell within 1 us of EN" }
+        foreach t $time a [column $table i(vvdd)] b [column $table i(vvddl)] {
+            if {$t >= $first && $t <= $last} { set peak [expr {max($peak, -$a - $b)}] }
+        }
     }
     emit stopped_ipd_na [expr {$current * 1e9}]
     emit stopped_clk_mv [expr {$highest * 1e3}]
+    emit pd_entry_t $entry
+    emit wait_peak_ua [expr {$peak * 1e6}]
 }
 
 # Periods from rise first to rise last after a trim step. The settled period is the mean of the

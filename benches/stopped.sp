@@ -21,7 +21,7 @@ Xhold_b xdut.vb hold_b 0 0 sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(clk) i(vvdd) i(vvddl)
+save v(en) v(clk) i(vvdd) i(vvddl) v(xdut.en_hv)
 let supply = @vvddl[pwl]
 let level = supply[3]
 let half = level / 2
@@ -58,7 +58,7 @@ foreach bank 1 2
   alter @vhold_b[pwl] = [ 0 0 $&hold 0 $&holdb $&gate_b ]
   alter @ven[pwl] = [ 0 0 5u 0 5.001u $&level $&off $&level $&offb 0 ]
   tran 50n $&stop 0 $&cap
-  wrdata stopped_{$bank}.txt v(en) v(clk) i(vvdd) i(vvddl)
+  wrdata stopped_{$bank}.txt v(en) v(clk) i(vvdd) i(vvddl) v(xdut.en_hv)
   alter @vhold_a[pwl] = [ 0 0 1 0 ]
   alter @vhold_b[pwl] = [ 0 0 1 0 ]
   alter @ven[pwl] = [ 0 0 5u 0 5.001u $&level ]

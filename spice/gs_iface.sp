@@ -195,9 +195,10 @@ XMbg_ser bg wait ibg VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=
 
 * Entry timeout
 * While EN is low and the internal enable still waits for a fall of ck_hv, the bias-good
-* current is steered from bg (which holds its charge) into a mirror that discharges the timer
-* node. A stopped clock would otherwise hold the bias on for good, so after about 1.5 T the
-* timer clears the enable flop by itself.
+* current is steered from bg (which holds its charge) into the timer mirror. One timer node
+* runs while ck_hv is high and the other while it is low, and each is recharged in the other
+* phase. A running clock therefore restarts the count every half-period, and only a clock that
+* has stopped lets a node fall far enough to clear the enable flop, 0.6 to 1.2 T after EN fell.
 XMw_na wait ens VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
 XMw_nb wait enb_hv VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
 XMw_pa w1 ens VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
@@ -205,15 +206,39 @@ XMw_pb wait enb_hv w1 VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88
 XMw_n2 waitb wait VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
 XMw_p2 waitb wait VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
 XMt_sw tref waitb ibg VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ steers ibg while waiting
-XMt_ref tref tref VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ I_P/2 diode
+XMt_ref tref tref VSS VSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ ibg diode, about 0.1 uA at tt
 XMt_off tref waitb VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ holds the mirror off
-XMt_out tmr tref VSS VSS sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ a quarter of the diode, about 25 nA
-XMt_pre tmr wait VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ recharges the timer at once
-XCt tmr VSS cap_cmim w=21u l=21u  $ 0.66 pF, VDD/2 in about 45 us at tt
-XMt_i1n tm1 tmr VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long: slow input edge
-XMt_i1p tm1 tmr VDD VDD sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long: slow input edge
-XMt_i2n tob tm1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
-XMt_i2p tob tm1 VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
+
+* Timer of the high phase
+XMth_pw tmh wait VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ recharges when not waiting
+XMth_pc tmh cki VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ recharges while ck_hv is low
+XMth_sw tmh cki tsh VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+XMth_out tsh tref VSS VSS sg13_hv_nmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ a quarter of ibg, same width as the diode
+XCth tmh VSS cap_cmim w=11.6u l=11.6u  $ 0.2 pF, about 25 us to the trip at tt
+
+* Timer of the low phase
+XMtl_pw tml wait VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ recharges when not waiting
+XMtl_pc tml ckb VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ recharges while ck_hv is high
+XMtl_sw tml ckb tsl VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+XMtl_out tsl tref VSS VSS sg13_hv_nmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as the high phase
+XCtl tml VSS cap_cmim w=11.6u l=11.6u  $ as the high phase
+
+* Timer detector
+* The first stage holds tdet low while both timer nodes are high, against a PMOS copy of a few
+* nA, and lets it rise once one node has fallen to about 0.4 V. It therefore never draws more
+* than that copy while a node falls slowly. The second stage is starved the same way, and the
+* feedback pair pulls tdet to VDD as soon as tob starts to fall, so tob falls in a few ns.
+XMtb_n tbias tref VSS VSS sg13_hv_nmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ an eighth of ibg
+XMtb_p tbias tbias VDD VDD sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ load diode
+XMtd_h tdet tmh td1 VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ trips near 0.4 V at a few nA
+XMtd_l td1 tml VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ trips near 0.4 V at a few nA
+XMtd_ld tdet tbias VDD VDD sg13_hv_pmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ a quarter of the diode, 3 nA at tt
+XMtd_r tdet waitb VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ clears the detector when not waiting
+XMto_n tob tdet VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+XMto_ld tob tbias VDD VDD sg13_hv_pmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ as the first stage
+XMto_r tob wait VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ sets tob when not waiting
+XMtf_a tfb tob VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
+XMtf_b tdet waitb tfb VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ feedback only while waiting
 
 * Reset detector
 * The first inverter sees the 67 mV/us ramp during wake, so both devices are long to keep the

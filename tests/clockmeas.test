@@ -191,12 +191,13 @@ test runt-late-rise {a clock that keeps running after EN fell is counted} -body 
 # EN falls at 100 us; the supply draws 5 uA before 150 us and the given current after it
 proc write_stopped {path after_amps {clk_after 0.0} {end 205e-6}} {
     set channel [open $path w]
-    puts $channel "time v(en) v(clk) i(vvdd) i(vvddl)"
+    puts $channel "time v(en) v(clk) i(vvdd) i(vvddl) v(xdut.en_hv)"
     foreach t [list 0 5e-6 5.001e-6 100e-6 100.001e-6 150e-6 150.001e-6 $end] {
         set enable [expr {$t >= 5.001e-6 && $t < 100.001e-6 ? 1.2 : 0.0}]
         set drawn [expr {$t > 150e-6 ? $after_amps : 5e-6}]
         set clock [expr {$t > 150e-6 ? $clk_after : 1.2}]
-        puts $channel [format "%.12e %g %g %g %g" $t $enable $clock [expr {-0.75 * $drawn}] [expr {-0.25 * $drawn}]]
+        set internal [expr {$t >= 5.001e-6 && $t <= 150e-6 ? 3.3 : 0.0}]
+        puts $channel [format "%.12e %g %g %g %g %g" $t $enable $clock [expr {-0.75 * $drawn}] [expr {-0.25 * $drawn}] $internal]
     }
     close $channel
 }
@@ -229,6 +230,38 @@ test stopped-too-short {a run that ends before 100 us after EN fell fails} -body
     write_stopped [file join $dir stopped_2.txt] 3e-9
     clockmeas::stopped $dir
 } -returnCodes error -match glob -result {*outside the run*}
+
+# Two held-clock runs from tests/cases: the internal enable falls 30 us and 45 us after EN, with
+# a single-point current peak of 2.5 and 3 uA while waiting and 50 uA 50 ns before the enable falls
+proc stopped_cases {first second} {
+    set dir [scratch]
+    file copy [file join $::cases clockmeas_stopped_$first.txt] [file join $dir stopped_1.txt]
+    file copy [file join $::cases clockmeas_stopped_$second.txt] [file join $dir stopped_2.txt]
+    return $dir
+}
+
+test stopped-entry-both-orders {the later entry and the higher waiting peak are reported, in either order} -body {
+    set results {}
+    foreach {first second} {early late late early} {
+        set out [exec env SIGNOFF_DIR=[stopped_cases $first $second] SIGNOFF_VDDL=1.2 SIGNOFF_VDD=3.3 tclsh $::script stopped]
+        foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $out] {
+            lappend results $name [format %.4f $value]
+        }
+    }
+    set results
+} -result {stopped_ipd_na 3.0000 stopped_clk_mv 0.0000 pd_entry_t 1.4746 wait_peak_ua 3.0000 stopped_ipd_na 3.0000 stopped_clk_mv 0.0000 pd_entry_t 1.4746 wait_peak_ua 3.0000}
+
+test stopped-entry-held {a run whose internal enable never falls fails} -body {
+    clockmeas::stopped [stopped_cases early held]
+} -returnCodes error -match glob -result {*stopped_2.txt: the internal enable never falls*}
+
+test stopped-entry-no-column {a run without the internal enable fails} -body {
+    clockmeas::stopped [stopped_cases no_enable late]
+} -returnCodes error -match glob -result {*no column v(xdut.en_hv)*}
+
+test stopped-entry-no-supply {SIGNOFF_VDD is needed to judge the internal enable} -body {
+    exec env -u SIGNOFF_VDD SIGNOFF_DIR=[stopped_cases early late] SIGNOFF_VDDL=1.2 tclsh $::script stopped
+} -returnCodes error -match glob -result {*SIGNOFF_VDD is not set*}
 
 test drift-known-answer {drift is the largest change from 27 C, with the sign kept per temperature} -body {
     set dir [scratch]

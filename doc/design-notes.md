@@ -105,22 +105,26 @@ schematic; the records in `runs/` name their own runs.
   at each locked corner.
 - **Power-down waited for a running clock.** A fall of EN was taken at the next fall of ck_hv, so a
   clock that had stopped kept the bias on at uA. While EN is low and the enable still waits, the
-  bias-good current is now steered from its own capacitor, which keeps its charge, into a mirror
-  that discharges a 0.66 pF timer node. The node crosses VDD/2 about 45 us (1.5 T) after EN fell,
-  and the enable flop clears itself when the node reaches the next inverter's threshold (see below).
-  The `stopped` bench holds one bank at 0 V from outside the IP, drops EN, and reads the supply
-  current 100 us later.
-
-- **The stopped-clock timer trips late and draws a crowbar while it waits.** In the `stopped` bench
-  the timer node falls at about 34 mV/us at tt and trips the enable flop when it reaches the first
-  inverter's threshold near 1.3 V: 57 us after EN fell at tt (1.8 T) and about 87 us at ss_cold (2.3
-  T), later than the 1.5 T planned, so at ss_cold the 10 us window that ends 100 us after EN fell
-  still holds the tail of the power-down (2.0 nA, against 0.02 nA in `ipd`). While the node fell,
-  the supply current rose by 2 uA at tt and 1.6 uA at ss_cold, as the crowbar of the long first
-  inverter would; at the trip the minimum second inverter's output sat mid-rail and the supply
-  current reached 73 uA at tt before that run stopped. Positive feedback from the first inverter's
-  output onto the timer node, enabled only while waiting, was tried; it did not clear the simulator
-  stops below and is not in the circuit. The trip point and the crowbar are open.
+  bias-good current is now steered from its own capacitor, which keeps its charge, into a timer
+  mirror. The `stopped` bench holds one bank at 0 V from outside the IP, drops EN, and reads the
+  supply current 100 us later and the time at which the internal enable falls.
+- **The stopped-clock timer tripped late and drew a crowbar.** The first timer, a 0.66 pF node
+  discharged by about 25 nA from the fall of EN into a long inverter, tripped 57 us after EN fell at
+  tt (1.8 T) and about 87 us at ss_cold (2.3 T), against 1.5 T, and while the node fell through the
+  inverter's threshold the supply current rose by 2 uA, with 73 uA at the trip at tt. Positive
+  feedback from the first inverter onto the node was tried and not kept. No single timer started by
+  EN can meet 1.5 T: EN may fall just after a fall of CLK, so it must outlast a whole period, 37.5 us
+  at ss_cold against 45.8 us for 1.5 T. There are now two 0.2 pF timer nodes, discharged by a
+  quarter of ibg, one while ck_hv is high and one while it is low, each recharged in the other
+  phase, so a running clock restarts the count every half-period. An NMOS stack on both nodes,
+  pulled up by a PMOS copy of about 3 nA, trips when a node falls to about 0.4 V, and a second stage
+  starved the same way, with feedback enabled only while waiting, makes the edge fast. In the
+  `stopped` bench (`signoff sim`, each locked corner) power-down now comes 0.84 T after EN fell at
+  tt, 1.17 T at ss_cold and 0.63 T at ff_hot, and the supply current while waiting stays within 6
+  to 18 nA of its mean. On the way, a detector with a PMOS input, starved by an NMOS copy, tripped
+  one VSG below VDD; its swing of 0.5 to 0.7 V grew at ss_cold and it tripped at 0.79, 1.85 and
+  0.38 T at tt, ss_cold and ff_hot in a reduced deck. The NMOS-input detector with 13 um capacitors
+  gave 0.97, 1.30 and 0.75 T, and 11.6 um centred the corners.
 
 ## Whole oscillator
 
