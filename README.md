@@ -127,6 +127,12 @@ make check    # unit tests, gs_igen's layout and rule script, signoff run on eve
 ```
 
 `.ci/run` calls `make check`. `make sim BENCH=drift CORNER=ss_cold` runs one bench at one corner.
+`make logic` runs the trim controller's Icarus testbench and reset test around the model, and
+`make flow` takes gs_sar and gs_trim_hold through the kit's stock OpenROAD flow and times them at
+its slow and fast corners (about 2.5 min on 8 cores). The flow's `make lvs` fails as installed, so
+the flow stops at `make finish` and no LVS of the logic is run. `make plots RUN=...` draws the
+datasheet's curves from the run folders of a whole `signoff run` (it needs gnuplot, which CI does
+not use).
 `make layout` draws gs_igen into `build/layout/gs_igen.gds`, and `make rules` runs the project's
 own LU.b and wide-metal spacing script on it. These targets renew the records in `runs/`, outside
 CI: `tc-sweep` (drift against TC code), `cost` (CPU of every whole-circuit bench at each corner,
@@ -135,7 +141,8 @@ mismatch seeds), `crossings` (each block's shortest bench at the crossings of th
 `line-parts` (the period split into ramps, comparators and swaps at 3.0 and 3.6 V).
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
-ngspice, Magic, Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` prints one verdict
+ngspice, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with the stock flow in `$FLOW_HOME`,
+KLayout, tcllib and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` prints one verdict
 on its last line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
@@ -148,5 +155,9 @@ failed is on the pending list.
 | `benches/` | ngspice decks, the shared pin fixture, `clockmeas.tcl`, which turns their waveforms into figures, and `loopcut.tcl`, the stab bench's loop cut |
 | `signoff/` | the configurations, the locked limits copies and `pending` |
 | `runs/` | recorded sweeps, costs and crossings, with their generators and their own configurations |
-| `doc/` | design notes, the design review table and the layout picture |
-| `tests/` | unit tests of the measurement, loop-cut and rule code, their cases and the planted faults |
+| `model/` | `gumsleep.sv`, the real-number model; `bench.tcl` and `params.tcl`, the model bench that takes its parameters from block runs, calibrates it with gs_sar in Icarus and runs the transistors at the calibrated code |
+| `rtl/` | `gs_sar.sv`, the trim controller, and `gs_trim_hold.sv`, the always-on TRIM register |
+| `tb/` | the Icarus testbench and reset test of the trim controller around the model, one calibration run, and `run.tcl`, which runs them |
+| `flow/` | the stock-flow configurations, constraints and `run.tcl`, which runs the flow and times each corner |
+| `doc/` | the datasheet and its curves with `plots.tcl`, the design notes, the design review table and the layout picture |
+| `tests/` | unit tests of the measurement, model-parameter, logic-runner, flow-report, loop-cut and rule code, their cases and the planted faults |
