@@ -37,78 +37,92 @@ capacitor trim covers more than +/-25 %. The analog core runs on sg13_hv devices
 
 Every row of the specification's lock, with its limit and the figure that `signoff run` printed
 for it in CI. gs_igen is drawn (`layout/gs_igen.tcl`) and every whole-circuit bench simulates its
-capacitance-only extraction; the other blocks are their schematics. The source column says which.
+capacitance-only extraction; the other blocks are their schematics. The source column says which,
+and "model" marks a figure of the real-number model, whose parameters the `model` bench takes from
+block runs at the same corner.
 
-The run is `.ci/run` in a fresh clone of commit c700ccf on this machine (8 cores, 36.3 min of
+The run is `.ci/run` in a fresh clone of commit a445d1e on this machine (8 cores, 35.6 min of
 wall time, with an empty HOME). Its `signoff run signoff/gumsleep.toml` ended SIGNOFF OPEN:
 everything that failed stands in `signoff/pending`. `signoff run signoff/gs_igen.toml` ended
-SIGNOFF PASS. The worst corner is named. TC code 4, trim code 64.
+SIGNOFF PASS. The worst corner is named. TC code 4, trim code 64 unless calibrated.
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
-| osc_tt (f error, typical) | -3 to +3 % | -1.86 % | tt | gs_igen extracted |
-| osc (f error, every corner) | -25 to +25 % | -18.70 % to +20.70 % | ss_cold, ff_hot | gs_igen extracted |
-| trim (reach, least side) | at least 25 % | 27.25 % | ff_hot | gs_igen extracted |
-| drift, -40 to 85 C | at most 1.5 % | 0.212 % (0.154 tt, 0.076 ff_hot) | ss_cold | gs_igen extracted |
-| line, 3.0 to 3.6 V at 27 C | at most 0.3 % | 0.211 % (0.144 tt, 0.100 ss_cold) | ff_hot | gs_igen extracted |
-| wake | at most 150 us | 72.28 us | ss_cold | gs_igen extracted |
-| ipd, 85 C, ff, 3.6 V | at most 50 nA | 2.28 nA (VDD 2.03, VDDL 0.25) | ff_hot | gs_igen extracted |
+| osc_tt (f error, typical) | -3 to +3 % | -1.84 % | tt | gs_igen extracted |
+| osc (f error, every corner) | -25 to +25 % | -18.69 % to +20.73 % | ss_cold, ff_hot | gs_igen extracted |
+| trim (reach, least side) | at least 25 % | 27.24 % | ff_hot | gs_igen extracted |
+| drift, -40 to 85 C | at most 1.5 % | 0.204 % (0.146 tt, 0.068 ff_hot) | ss_cold | gs_igen extracted |
+| line, 3.0 to 3.6 V at 27 C | at most 0.3 % | 0.204 % (0.138 tt, 0.094 ss_cold) | ff_hot | gs_igen extracted |
+| wake | at most 150 us | 72.27 us | ss_cold | gs_igen extracted |
+| ipd, 85 C, ff, 3.6 V | at most 50 nA | 2.30 nA (VDD 2.05, VDDL 0.25) | ff_hot | gs_igen extracted |
 | iactive | at most 10 uA | 4.45 uA | tt | gs_igen extracted |
-| untrim, 3 sigma of 30 seeds | -6 to +6 % | -3.62 % to -0.59 % | tt | gs_igen extracted |
-| cal (after calibration) | -0.5 to +0.5 % | not built | | model, pending |
-| model_agree | at most 0.5 % | not built | | model, pending |
-| drift_stretch | at most 0.75 % | 0.212 % | ss_cold | gs_igen extracted |
-| ipd_stretch | at most 10 nA | 2.28 nA | ff_hot | gs_igen extracted |
+| untrim, 3 sigma of 30 seeds | -6 to +6 % | -3.81 % to -0.33 % | tt | gs_igen extracted |
+| cal (after calibration) | -0.5 to +0.5 % | -0.168 % (tt -0.073, ff_hot -0.134; codes 61, 33, 99) | ss_cold | model |
+| model_agree (model against transistors at the calibrated code) | at most 0.5 % | 0.118 % (ss_cold 0.112, ff_hot 0.060) | tt | model; gs_igen extracted |
+| drift_stretch | at most 0.75 % | 0.204 % | ss_cold | gs_igen extracted |
+| ipd_stretch | at most 10 nA | 2.30 nA | ff_hot | gs_igen extracted |
 | startup | at most 100 us | 7.02 us | ss_cold | gs_igen alone, extracted |
 | stab (loop margin) | at least 3 dB | 5.82 dB | ss_cold | gs_igen alone, extracted |
-| logic, logic_reset | 0 | not built | | pending |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | pending |
+| logic, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | | RTL and model |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 10.414 ns, 0.126 ns | slow or fast Liberty, 5 % derate | routed netlist |
 
 The project's own rows, from the design review, in the same run:
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
-| ramp_start | at most 0.5 mV | 0.196 mV | ff_hot | gs_igen extracted |
-| line_plan | at most 0.1 % | 0.211 % (0.144 tt, 0.100 ss_cold), pending | ff_hot | gs_igen extracted |
+| stopped_ipd, stopped_clk (clock stopped, 100 us after EN fell) | at most 50 nA and 10 mV | 2.30 nA (0.056 tt, 0.032 ss_cold); CLK 0.0007 mV | ff_hot | gs_igen extracted |
+| pd_timeout (power-down after EN fell with the clock stopped, in T) | at most 1.5 | 1.17 (0.84 tt, 0.63 ff_hot) | ss_cold | gs_igen extracted |
+| trim_change (periods disturbed by a TRIM step 64 to 0 and back) | at most 2 | 1 | all | gs_igen extracted |
+| ramp_start | at most 0.5 mV | 0.344 mV | ff_hot | gs_igen extracted |
+| line_plan | at most 0.1 % | 0.204 % (0.138 tt, 0.094 ss_cold), pending | ff_hot | gs_igen extracted |
 | pd_entry_pulse (shortest CLK high pulse / T/2) | at least 0.4 | 0.9996 | ff_hot | gs_igen extracted |
 | pd_entry_stops | 0 | 0 | all | gs_igen extracted |
 | pd_level | at most 10 mV | 0.0007 mV | ff_hot | gs_igen extracted |
-| ipd_vdd, ipd_vddl | at most 5 and 3 nA | 2.03 and 0.25 nA | ff_hot | gs_igen extracted |
+| ipd_vdd, ipd_vddl | at most 5 and 3 nA | 2.05 and 0.25 nA | ff_hot | gs_igen extracted |
 | reenable (1 us power-down) | at most 150 us | 58.9 us | ss_cold | gs_igen extracted |
 | reenable_late | at most 150 us | 71.9 us | ss_cold | gs_igen extracted |
-| stopped_ipd, stopped_clk (clock stopped, 100 us after EN fell) | at most 50 nA and 10 mV | 2.28 nA (0.078 tt, 2.02 ss_cold); CLK 0.0007 mV | ff_hot | gs_igen extracted |
 | comp_delay | at most 300 ns | 199.2 ns | ss_cold | schematic |
 | comp_delay_temp | at most 30 ns | 13.9 ns | ff_hot | schematic |
 | comp_delay_sigma (30 seeds) | at most 67 ns | 38.7 ns | tt | schematic |
 | npn_dvbe | at most 2 % | 1.51 % | ss_cold | kit devices |
 | npn_dvbe_dt | -2.0 to -1.2 mV/K | -1.44 to -1.48 mV/K | | kit devices |
 | npn_dvbe_mc (sigma/mean, 30 seeds) | at most 0.1 | 0.050 | tt | kit devices |
-| ramp_start_mc (30 seeds) | at most 0.5 mV | 0.078 mV | tt | gs_igen extracted |
+| ramp_start_mc (30 seeds) | at most 0.5 mV | 0.191 mV | tt | gs_igen extracted |
 | shift | 0 | 0 | all | schematic |
 
 `m=` copies of a kit device share one mismatch draw in these models, so the untrimmed spread
 overstates what the bank capacitors and the PTAT legs contribute. gs_igen is simulated from its
 extraction, where every device is an instance of its own.
 
-CI's wall time is over the 30 minutes planned: the whole-circuit CPU is 25.8 min over 8 cores
-(`runs/cost.md`), and the three `stopped` runs, about 19 min each, started some 17 min into the
-run, so they set its end.
+The model (`model/gumsleep.sv`) reads as T/2 = (C0 + code Cu) Vth / I_ch + t_d. At each corner
+the `model` bench simulates gs_igen for I_ch and Vth, and gs_cap with both comparators and the
+latch at codes 0, 64 and 127 for C0, Cu and t_d; gs_sar then calibrates the model in Icarus, and
+the whole oscillator runs on transistors at the calibrated code. The datasheet gives the
+parameters. A TRIM step while a bank ramps disturbs only the period it lands in (`trimstep`), and
+the model's charge sharing was fitted to that bench at tt.
 
-The planted faults were caught: `tests/faults/igen_kick_open.patch` (the start-up kick device's
-drain left unwired in the layout script) by `startup` in `signoff/gs_igen.toml`, and
-`tests/faults/comp_inputs_swapped.patch` by `comp_delay`. gs_igen alone passes DRC, LVS and its
-extraction, and `make rules` finds no LU.b or wide-metal spacing violation on it.
+CI's wall time is over the 30 minutes planned. The three `stopped` runs, 15 to 17 min each, now
+start some 14 min into `signoff run` and still set its end, and the faults check (the model bench
+at three corners on the bent gs_cap, the logic bench and the comparator bench) adds 4 min after it.
+
+Four planted faults were caught: `tests/faults/igen_kick_open.patch` (the start-up kick device's
+drain left unwired in the layout script) by `startup` in `signoff/gs_igen.toml`;
+`tests/faults/comp_inputs_swapped.patch` by `comp_delay`; `tests/faults/cap_unit_halved.patch`
+(bank A's code-64 capacitor with 32 units) by `model_agree`, at 2.63 % at tt, 5.68 % at ss_cold
+and 0.59 % at ff_hot; and `tests/faults/sar_counter_wraps.patch` (gs_sar's counter wraps instead of
+saturating) by `logic`, with 10 failures. gs_igen alone passes DRC, LVS and its extraction, and
+`make rules` finds no LU.b or wide-metal spacing violation on it.
 
 Records outside CI, each in `runs/` with its generator, all with gs_igen extracted:
 
 | record | what it shows |
 |---|---|
 | `runs/timestep.md` | 20 ns is the largest converged step cap (halving it moves f by under 0.02 %) at tt, ss_cold and ff at -40 C; recorded with TC code 5 before the line changes |
-| `runs/tc_sweep.md` | drift at tt against TC code: code 4 best at 0.154 % |
-| `runs/drift_mc.md` | drift at tt over 10 mismatch seeds: worst seed 2 at 0.273 % |
-| `runs/crossings.md` | 64 runs at 17 crossings of the ranges: all finished; ramp_start 0.50008 mV at ss_bcs_hot and line_plan at four MOS corners missed (pending) |
+| `runs/tc_sweep.md` | drift at tt against TC code: code 4 best at 0.154 %; recorded before the clamp and timer changes |
+| `runs/drift_mc.md` | drift at tt over 10 mismatch seeds: worst seed 2 at 0.273 %; recorded before the clamp and timer changes |
+| `runs/crossings.md` | 64 runs at 17 crossings of the ranges at commit 5afd4a2: all finished, every ramp start within 0.41 mV; line_plan missed at four MOS corners (pending) |
 | `runs/line_parts.md` | the period split into ramps, comparators and swaps at 3.0 and 3.6 V |
-| `runs/cost.md` | CPU of every whole-circuit bench at each corner: 27.2 CPU-s a simulated period over all of them against the 7 CPU-s target, 25.8 min of whole-circuit CPU over 8 cores with untrim estimated, longest single run 1149 CPU-s (`stopped` at ss_cold) |
+| `runs/cost.md` | CPU of every whole-circuit bench at each corner before the `trimstep` and `model` benches and the timer change: 27.2 CPU-s a simulated period against the 7 CPU-s target, longest single run 1149 CPU-s (`stopped` at ss_cold); not run again since |
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
 which CI prints.
@@ -116,6 +130,11 @@ which CI prints.
 ![gs_igen as drawn](doc/gs_igen_layout.png)
 
 `doc/gs_igen_layout.png` is made by `layout/picture.py` from `build/layout/gs_igen.gds`.
+
+`doc/datasheet.md` gives the pins, the wake-up and power-down sequences, the trim procedure and
+every frequency error before and after trim with its source. Its curves (`doc/f_temperature.png`,
+`doc/f_code.png`, `doc/wake.png`) were drawn by `doc/plots.tcl` from the run folders of the CI run
+above.
 
 ## Use
 

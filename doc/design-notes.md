@@ -215,12 +215,12 @@ schematic; the records in `runs/` name their own runs.
 - **Crossings of the ranges** (`runs/crossings.md`, `make crossings`, outside CI). Each block's
   shortest bench ran once at 17 crossings: slow MOS cold and fast MOS hot at 3.0 V, slow MOS with
   fast passives and the reverse, each MOS corner of the kit for the line bench and the up-shifters,
-  and VDD 3.6 V with VDDL 1.08 V. No run stopped and every figure is recorded. Two rows were
-  missed, and both are listed in `signoff/pending`. The ramp start came to 0.50008 mV against
-  0.5 mV with slow MOS, fast passives, 85 C and 3.0 V (ss_bcs_hot); which ramp and which edge set
-  it was not looked into, and it is not mended yet. `line_plan` is missed at tt, ss, ff and sf at
-  27 C, worst 0.253 % with slow NMOS and fast PMOS (sf), which stays inside the locked line row's
-  0.3 %.
+  and VDD 3.6 V with VDDL 1.08 V. No run stopped and every figure is recorded. The first record
+  missed two rows. The ramp start came to 0.50008 mV against 0.5 mV with slow MOS, fast passives,
+  85 C and 3.0 V (ss_bcs_hot), mended in gs_cap (see its entry); the record of commit 5afd4a2 has
+  every ramp start within 0.41 mV. `line_plan` is missed at tt, ss, ff and sf at 27 C, worst
+  0.246 % with slow NMOS and fast PMOS (sf) in that record, which stays inside the locked line
+  row's 0.3 %.
 - **TC code moved from 4 to 5 in the whole circuit, and back to 4.** The block bench of gs_igen,
   which follows I_ch / Vth alone, found code 4 best at every corner (0.006 % at tt). In the whole
   circuit on schematics the comparator and latch delay shortens as the temperature rises, which the
@@ -237,6 +237,17 @@ schematic; the records in `runs/` name their own runs.
   with 30 osc runs standing in for untrim, is 25.8 min over 8 cores. The 20 ns cap is the
   converged one (`runs/timestep.md`), and the tighter solver options are there for the Q1 stops,
   so the cause of those stops is the next thing to find for the cost.
+- **CI over its 30 minutes, three attempts.** (1) Every whole-circuit run was cut to the edges its
+  figure needs and saves only what it measures: the first whole-circuit landing took 39 min, the
+  run of c700ccf 36.3 min with the extracted gs_igen and the two-pass stopped-clock bench in. (2)
+  A looser step cap: 50 ns ran faster, but moved f by 0.13 % at ff, -40 C, 3.6 V, the size of the
+  rows it judges (`runs/timestep.md`), so the 20 ns cap stayed. (3) signoff starts runs in the
+  order of their rows, and the stopped-clock runs, the longest, started some 16 min into the run
+  and set its end. Their rows now come first among the project's rows, and the new timer ends
+  each run sooner: they start 14 min in and end at 31 min, and `.ci/run` of a445d1e took 35.6 min
+  with the model, `trimstep`, logic and flow benches and two more faults added (4 min of faults
+  after the spec). What is left is the stopped-clock bench itself (15 to 17 min a corner with
+  backward Euler and two passes) and the cost of a simulated period.
 
 ## Model
 
