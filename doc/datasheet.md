@@ -9,9 +9,9 @@ A 7-bit capacitor trim centres the frequency. It is calibrated against the radio
 trim controller gs_sar, and the code is kept through sleep by gs_trim_hold.
 
 Every figure below names its source and the run that gave it. "CI" is the `signoff run` of
-`.ci/run` quoted in the README (commit a445d1e, in a fresh clone), with gs_igen simulated from its
-extracted layout and the other blocks from their schematics. "Model" figures come from the real-number model, whose
-parameters the same run took from block simulations at each corner.
+`.ci/run` quoted in the README (commit a445d1e, in a fresh clone), with gs_igen simulated from
+its extracted layout and the other blocks from their schematics. "Model" figures come from the
+real-number model, whose parameters the same run took from block simulations at each corner.
 
 ## Pins
 
@@ -67,10 +67,10 @@ routing, antenna, slew, capacitance or fanout violation (CI, `flow` bench).
 ## Wake-up and power-down
 
 When EN rises, the start-up circuit of gs_igen kicks its bias loop, and a copy of the PTAT current
-charges the bias-good capacitor in gs_iface. Once that node crosses an inverter threshold, the
-latch reset is released, bank A ramps from 0 V, and the first CLK rise comes half a period later.
-The release comes about 9 us after the EN edge at tt, 16 us at ss_cold and 5 us at ff_hot (the
-wake figures of CI less 1.5 untrimmed periods). The figure `wake` is the time from the EN edge to the
+charges the bias-good capacitor in gs_iface. Once that node crosses an inverter threshold, the latch
+reset is released, bank A ramps from 0 V, and the first CLK rise comes half a period later. The
+release comes about 9 us after the EN edge at tt, 16 us at ss_cold and 5 us at ff_hot (the wake
+figures of CI less 1.5 untrimmed periods). The figure `wake` is the time from the EN edge to the
 first CLK rise whose period lies within 1 % of the settled one.
 
 ![Wake-up at tt: EN, CLK and the two bank voltages](wake.png)
@@ -78,10 +78,11 @@ first CLK rise whose period lies within 1 % of the settled one.
 When EN falls, gumsleep waits for the next fall of CLK, so the last high pulse is whole, and then
 turns the bias off, discharges both banks, resets the latch and holds CLK low. The wait is at most
 half a period with the bias still on. If the clock has stopped, a timer in gs_iface enters
-power-down by itself once ck_hv has had no edge for 0.6 to 1.2 T. In the `stopped`
-bench, with one bank held at 0 V from outside, power-down came 0.84 T after EN fell at tt, 1.17 T
-at ss_cold and 0.63 T at ff_hot (CI). The timer draws no crowbar: while it waits, the supply
-current peaks at 4.38 uA at tt, below the 4.45 uA of the running clock. A low pulse on EN restarts the bias-good delay from zero.
+power-down by itself once ck_hv has had no edge for 0.6 to 1.2 T. In the `stopped` bench, with one
+bank held at 0 V from outside, power-down came 0.84 T after EN fell at tt, 1.17 T at ss_cold and
+0.63 T at ff_hot (CI). The timer draws no crowbar: while it waits, the supply current peaks at 4.38
+uA at tt, below the 4.45 uA of the running clock. A low pulse on EN restarts the bias-good delay
+from zero.
 
 ## Trim procedure
 
@@ -199,8 +200,9 @@ At 0.2 uA the npn13G2 pair of gs_igen runs with VBE of about 0.62 V at 27 C and 
 below the 0.65 to 0.96 V over which the kit's VBIC card was fitted. The frequency depends on the
 card only through the PTAT share of I_ch, about 4.8 % at 27 C, so an error of 5 % in dVBE/dT leaves
 about 4 ppm/K, or about 0.3 % at -40 C. The block bench `npn` checks the card at the operating
-currents over -40 to 85 C: dVBE lies within 1.51 % of nf VT ln 8 at every corner, dVBE1/dT is -1.44 to
--1.48 mV/K, and the spread of dVBE over 30 mismatch seeds is 0.050 of its mean (CI). These figures are the card's, not silicon's.
+currents over -40 to 85 C: dVBE lies within 1.51 % of nf VT ln 8 at every corner, dVBE1/dT is -1.44
+to -1.48 mV/K, and the spread of dVBE over 30 mismatch seeds is 0.050 of its mean (CI). These
+figures are the card's, not silicon's.
 
 ## Layout
 
