@@ -113,18 +113,18 @@ schematic; the records in `runs/` name their own runs.
   tt (1.8 T) and about 87 us at ss_cold (2.3 T), against 1.5 T, and while the node fell through the
   inverter's threshold the supply current rose by 2 uA, with 73 uA at the trip at tt. Positive
   feedback from the first inverter onto the node was tried and not kept. No single timer started by
-  EN can meet 1.5 T: EN may fall just after a fall of CLK, so it must outlast a whole period, 37.5 us
-  at ss_cold against 45.8 us for 1.5 T. There are now two 0.2 pF timer nodes, discharged by a
+  EN can meet 1.5 T: EN may fall just after a fall of CLK, so it must outlast a whole period, 37.5
+  us at ss_cold against 45.8 us for 1.5 T. There are now two 0.2 pF timer nodes, discharged by a
   quarter of ibg, one while ck_hv is high and one while it is low, each recharged in the other
   phase, so a running clock restarts the count every half-period. An NMOS stack on both nodes,
   pulled up by a PMOS copy of about 3 nA, trips when a node falls to about 0.4 V, and a second stage
   starved the same way, with feedback enabled only while waiting, makes the edge fast. In the
   `stopped` bench (`signoff sim`, each locked corner) power-down now comes 0.84 T after EN fell at
-  tt, 1.17 T at ss_cold and 0.63 T at ff_hot, and the supply current while waiting stays within 6
-  to 18 nA of its mean. On the way, a detector with a PMOS input, starved by an NMOS copy, tripped
-  one VSG below VDD; its swing of 0.5 to 0.7 V grew at ss_cold and it tripped at 0.79, 1.85 and
-  0.38 T at tt, ss_cold and ff_hot in a reduced deck. The NMOS-input detector with 13 um capacitors
-  gave 0.97, 1.30 and 0.75 T, and 11.6 um centred the corners.
+  tt, 1.17 T at ss_cold and 0.63 T at ff_hot, and the supply current while waiting stays within 6 to
+  18 nA of its mean. On the way, a detector with a PMOS input, starved by an NMOS copy, tripped one
+  VSG below VDD; its swing of 0.5 to 0.7 V grew at ss_cold and it tripped at 0.79, 1.85 and 0.38 T
+  at tt, ss_cold and ff_hot in a reduced deck. The NMOS-input detector with 13 um capacitors gave
+  0.97, 1.30 and 0.75 T, and 11.6 um centred the corners.
 
 ## Whole oscillator
 
@@ -238,16 +238,16 @@ schematic; the records in `runs/` name their own runs.
   converged one (`runs/timestep.md`), and the tighter solver options are there for the Q1 stops,
   so the cause of those stops is the next thing to find for the cost.
 - **CI over its 30 minutes, three attempts.** (1) Every whole-circuit run was cut to the edges its
-  figure needs and saves only what it measures: the first whole-circuit landing took 39 min, the
-  run of c700ccf 36.3 min with the extracted gs_igen and the two-pass stopped-clock bench in. (2)
-  A looser step cap: 50 ns ran faster, but moved f by 0.13 % at ff, -40 C, 3.6 V, the size of the
-  rows it judges (`runs/timestep.md`), so the 20 ns cap stayed. (3) signoff starts runs in the
-  order of their rows, and the stopped-clock runs, the longest, started some 16 min into the run
-  and set its end. Their rows now come first among the project's rows, and the new timer ends
-  each run sooner: they start 14 min in and end at 31 min, and `.ci/run` of a445d1e took 35.6 min
-  with the model, `trimstep`, logic and flow benches and two more faults added (4 min of faults
-  after the spec). What is left is the stopped-clock bench itself (15 to 17 min a corner with
-  backward Euler and two passes) and the cost of a simulated period.
+  figure needs and saves only what it measures: the first whole-circuit landing took 39 min, the run
+  of c700ccf 36.3 min with the extracted gs_igen and the two-pass stopped-clock bench in. (2) A
+  looser step cap: 50 ns ran faster, but moved f by 0.13 % at ff, -40 C, 3.6 V, the size of the rows
+  it judges (`runs/timestep.md`), so the 20 ns cap stayed. (3) In the run folders of CI's run of
+  c700ccf the runs started in the order of their rows, and the stopped-clock runs, the longest,
+  started some 16 min into the run and set its end. Their rows now come first among the project's
+  rows, and the new timer ends each run sooner: they start 14 min in and end at 31 min, and
+  `.ci/run` of a445d1e took 35.6 min with the model, `trimstep`, logic and flow benches and two more
+  faults added (4 min of faults after the spec). What is left is the stopped-clock bench itself (15
+  to 17 min a corner with backward Euler and two passes) and the cost of a simulated period.
 
 ## Model
 
@@ -263,11 +263,17 @@ schematic; the records in `runs/` name their own runs.
   into the half, and 15.595 us for 0 to 64 at 6.708 us); the model then gives 13.854 and 15.596 us.
   The bench's post script first counted the rise of TRIM6 at power-on as a step; it now takes TRIM
   crossings only once CLK runs.
-- **The comparator delay depends on the ramp's slope.** In the model bench's core runs at tt the
+- **The comparator delay depends on the ramp's slope.** In the model bench's core runs
+  (`signoff sim` of `model` at tt, gs_cap, gs_comp and gs_latch on their schematics) the
   delay from a bank's crossing of vth to the next ck edge is 150 ns at code 0 and 192 ns at code
   127, so a single t_d from their mean put 0.2 % of error on code 0. t_d is now the delay at code
   64, and the rest of each half-period is counted as charge on the bank, so the delay's change with
   the slope goes into C0 and Cu, which the line through codes 0, 64 and 127 takes up.
+- **The model bench's first runs failed on its own script.** ngspice ran in the project's root, so
+  its waveform files landed there and the bench found none in its run folder; each deck now runs in
+  the bench's own folder. The log check then took ngspice's "simulation interrupted" and "too many
+  iterations", which every `stop when` prints, for a failed run; it now fails on an error line, a
+  'timestep too small' or a singular matrix.
 - **Icarus compares strings wrongly in a case statement.** The model's parameter reader matched
   `vth` as `c0`, with "operand width mismatch" from vvp. It uses an if-else chain, and a file that
   lacks one of the five parameters is an error.
@@ -275,23 +281,24 @@ schematic; the records in `runs/` name their own runs.
 ## Trim controller
 
 - **gs_sar is larger than the plan's estimate.** It synthesises to about 860 cells with 94 flops in
-  Yosys, against the plan's 40 flops and 150 gates, because the count, the count of the pair's
-  other code, the timeout and the SAR state each need their own register. A fixed 100 um core was
-  202 % full and global placement stopped (GPL-0301); the flow now sizes the core from a 40 %
-  utilisation. gs_sar sits in the switched domain, so its leakage is not in `ipd`.
+  a Yosys `synth` run, against the plan's 40 flops and 150 gates, because the count, the count of
+  the pair's other code, the timeout and the SAR state each need their own register. A fixed 100 um
+  core was 202 % full and global placement stopped (GPL-0301); the flow now sizes the core from a 40
+  % utilisation. gs_sar sits in the switched domain, so its leakage is not in `ipd`.
 - **The platform's routing tracks are off the cell grid.** With them and the platform's 0.05
-  global-route adjustment, gs_sar's routing took 313 s. Tracks on the grid (0.48 um in x, 0.42 um in
-  y on Metal1 to Metal5) and an adjustment of 0.3 cut it to 114 s.
+  global-route adjustment, gs_sar's routing took 313 s in `tclsh flow/run.tcl`. Tracks on the grid
+  (0.48 um in x, 0.42 um in y on Metal1 to Metal5) and an adjustment of 0.3 cut it to 114 s.
 - **The clock root drove 16 sinks.** With the root buffers 100 um apart, the clock tree of gs_sar
-  broke Liberty's fanout limit of 8 at its root; at 50 um the flow is clean.
+  broke Liberty's fanout limit of 8 at its root (`flow` bench, `signoff sim`); at 50 um the flow is
+  clean.
 - **Weak bench cases.** With the discard cut to one period the bench first passed, because the
   model's disturbance never reaches the second period; the ideal oscillator of the exact-count cases
   now makes the two whole periods after a code change 300 reference cycles longer. A timeout that
   left result unchanged went unseen while earlier runs had left result at 64; the stopped-clock case
   now follows a good calibration. Icarus's `$isunknown` called every concatenation unknown, so the
   reset test compares the reduction XOR with `1'bx`.
-- **The +/-30 % cases are inside the trim's reach below.** f(0) / f(64) is 1.63 and f(127) / f(64)
-  is 0.725, so at tt an oscillator 30 % slow calibrates to code 12 and one 30 % fast to code 110,
-  both without err. The bench works out each case's expectation from the model's period, and the
-  out-of-reach cases are -30 % at ss_cold and +30 % at ff_hot, which end in err with the previous
-  code kept.
+- **An oscillator 30 % off at tt is inside the trim's reach.** f(0) / f(64) is 1.63 and f(127) /
+  f(64) is 0.725 in the model at tt, so in the logic bench (`tclsh tb/run.tcl`) an oscillator 30 %
+  slow calibrates to code 12 and one 30 % fast to code 110, both without err. The bench works out
+  each case's expectation from the model's period, and the out-of-reach cases are -30 % at ss_cold
+  and +30 % at ff_hot, which end in err with the previous code kept.
