@@ -142,11 +142,12 @@ proc clockmeas::threshold {} {
     return [expr {$::env(SIGNOFF_VDDL) / 2.0}]
 }
 
-# Settled period is the mean of the last two whole periods; at least five rising edges are needed
-# so that one whole period stands between the first edge and those two.
+# Settled period is the last whole period. At least three rising edges are needed so that one
+# whole period stands between the first edge and it; the second period already lies within
+# 0.0002 % of the fourth at every locked corner (doc/design-notes.md).
 proc clockmeas::settled_period {edges} {
-    if {[llength $edges] < 5} { fail "only [llength $edges] rising CLK edges" }
-    return [expr {([lindex $edges end] - [lindex $edges end-2]) / 2.0}]
+    if {[llength $edges] < 3} { fail "only [llength $edges] rising CLK edges" }
+    return [expr {[lindex $edges end] - [lindex $edges end-1]}]
 }
 
 proc clockmeas::frequency {table} {

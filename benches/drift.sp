@@ -12,13 +12,13 @@ let supply = @vvddl[pwl]
 let half = supply[3] / 2
 let cap = @vstepcap[dc]
 
-* each temperature runs to the fifth CLK rise after EN
+* each temperature runs to the third CLK rise after EN
 foreach celsius -40 -10 27 55 85
   set temp = $celsius
   stop when v(clk) gt $&half
   tran 50n 600u 0 $&cap
   let rises = 1
-  while rises lt 5
+  while rises lt 3
     delete all
     stop when v(clk) lt $&half
     resume

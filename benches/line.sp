@@ -12,14 +12,14 @@ let supply = @vvddl[pwl]
 let half = supply[3] / 2
 let cap = @vstepcap[dc]
 
-* each supply runs to the fifth CLK rise after EN
+* each supply runs to the third CLK rise after EN
 foreach vsup 3.0 3.3 3.6
   alterparam vsup = $vsup
   reset
   stop when v(clk) gt $&half
   tran 50n 600u 0 $&cap
   let rises = 1
-  while rises lt 5
+  while rises lt 3
     delete all
     stop when v(clk) lt $&half
     resume

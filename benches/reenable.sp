@@ -13,11 +13,11 @@ let supply = @vvddl[pwl]
 let half = supply[3] / 2
 let cap = @vstepcap[dc]
 
-* past the second EN rise, then to the fifth CLK rise after it
+* past the second EN rise, then to the third CLK rise after it
 stop when time gt 131.5u
 tran 50n 800u 0 $&cap
 let rises = 0
-while rises lt 5
+while rises lt 3
   delete all
   stop when v(clk) lt $&half
   resume
@@ -50,7 +50,7 @@ alter @ven[pwl] = [ 0 0 5u 0 5.001u $level $off $level $offb 0 $on 0 $onb $level
 stop when time gt $on
 tran 50n $stop 0 $&cap
 let rises = 0
-while rises lt 5
+while rises lt 3
   delete all
   stop when v(clk) lt $&half
   resume

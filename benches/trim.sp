@@ -12,14 +12,14 @@ let supply = @vvddl[pwl]
 let half = supply[3] / 2
 let cap = @vstepcap[dc]
 
-* each code runs to the fifth CLK rise after EN
+* each code runs to the third CLK rise after EN
 foreach code 0 64 127
   alterparam code = $code
   reset
   stop when v(clk) gt $&half
   tran 50n 800u 0 $&cap
   let rises = 1
-  while rises lt 5
+  while rises lt 3
     delete all
     stop when v(clk) lt $&half
     resume

@@ -431,9 +431,14 @@ test short-line {a line with a field missing fails} -body {
 
 test no-clock {a run with too few edges fails} -body {
     set dir [scratch]
-    write_clock [file join $dir osc.txt] [edges_from 60e-6 {30e-6 30e-6}] 5e-6 1e-6 0
+    write_clock [file join $dir osc.txt] [edges_from 60e-6 {30e-6}] 5e-6 1e-6 0
     clockmeas::osc $dir
-} -returnCodes error -match glob -result {*rising CLK edges*}
+} -returnCodes error -match glob -result {*only 2 rising CLK edges*}
+
+test settled-last-period {with three edges the second period is the settled one, in either order} -body {
+    list [format %.2f [expr {[clockmeas::settled_period [edges_from 0 {30.15e-6 30e-6}]] * 1e6}]] \
+         [format %.2f [expr {[clockmeas::settled_period [edges_from 0 {30e-6 30.15e-6}]] * 1e6}]]
+} -result {30.00 30.15}
 
 test no-threshold {without SIGNOFF_VDDL nothing is judged} -body {
     set saved $env(SIGNOFF_VDDL)
