@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED  := $(wildcard signoff/*.limits.toml)
 GDS     := build/layout/gs_igen.gds
 
-.PHONY: osc sim test check signoff pending layout rules tc-sweep cost timestep drift-mc crossings line-parts logic flow plots clean
+.PHONY: osc sim test check signoff pending layout rules tc-sweep cost ci-time timestep drift-mc crossings line-parts logic flow plots clean
 
 # the whole oscillator at typical, with its figures
 osc: $(GDS)
@@ -38,10 +38,14 @@ tc-sweep: $(GDS)
 	signoff sim $(CONFIG) drift --corner tt --at tc=0,1,2,3,4,5,6,7
 	tclsh runs/tc_sweep.tcl build/signoff/gumsleep.sim.drift/spec/drift > runs/tc_sweep.md
 
-# CPU time of every whole-circuit deck at each corner, recorded in runs/cost.md; JOBS runs at a
-# time, 4 by default
+# CPU time of every whole-circuit deck at each corner, with ngspice's statistics of the tt decks,
+# recorded in runs/cost.md; JOBS runs at a time, 4 by default
 cost: $(GDS)
 	tclsh runs/cost.tcl $(JOBS) > runs/cost.md
+
+# wall time and CPU of a whole .ci/run in a clean clone of HEAD, recorded in runs/ci_time.md
+ci-time:
+	tclsh runs/ci_time.tcl
 
 # f against the step cap at typical, slow-cold and fast-cold, recorded in runs/timestep.md
 timestep: $(GDS)

@@ -1,6 +1,6 @@
 # Clock figures from the waveforms that the oscillator benches write with wrdata.
 #
-# usage: tclsh benches/clockmeas.tcl MODE (osc trim drift line ipd runt reenable stopped trimstep)
+# usage: tclsh benches/clockmeas.tcl MODE (osc untrim trim drift line ipd runt reenable stopped trimstep)
 # The files are read from $SIGNOFF_DIR; logic levels are judged at half of $SIGNOFF_VDDL.
 # Every figure is printed as "name = number"; anything missing or unreadable exits 1.
 
@@ -115,7 +115,7 @@ proc clockmeas::at {time values when} {
 
 # Start of each ramp: the bank's line between 1 and 2 us after its clamp lets go (gate below 10 %
 # of VDD), taken back to that moment, so clamp resistance and charge injection both count.
-proc clockmeas::ramp_starts {table} {
+proc clockmeas::ramp_starts {table {fewest 4}} {
     if {![info exists ::env(SIGNOFF_VDD)] || ![string is double -strict $::env(SIGNOFF_VDD)]} {
         fail "SIGNOFF_VDD is not set"
     }
@@ -131,7 +131,7 @@ proc clockmeas::ramp_starts {table} {
             lappend starts [expr {2.0 * $first - $second}]
         }
     }
-    if {[llength $starts] < 4} { fail "only [llength $starts] ramps to judge" }
+    if {[llength $starts] < $fewest} { fail "only [llength $starts] ramps to judge" }
     return $starts
 }
 
@@ -208,6 +208,18 @@ proc clockmeas::osc {dir} {
     emit iactive_ua [expr {[supply_current $table $from $to] * 1e6}]
     set worst 0.0
     foreach start [ramp_starts $table] { set worst [expr {max($worst, abs($start))}] }
+    emit ramp_start_mv [expr {$worst * 1e3}]
+}
+
+# Untrimmed frequency of a mismatch sample from the first whole period after EN, which lies within
+# 0.013 % of the settled one at typical, and the starts of the three ramps before its end
+proc clockmeas::untrim {dir} {
+    set table [read_table [file join $dir untrim.txt]]
+    set edges [crossings [column $table time] [column $table v(clk)] [threshold] rise]
+    if {[llength $edges] < 2} { fail "only [llength $edges] rising CLK edges" }
+    emit f_err_pct [error_pct [expr {1.0 / ([lindex $edges 1] - [lindex $edges 0])}]]
+    set worst 0.0
+    foreach start [ramp_starts $table 3] { set worst [expr {max($worst, abs($start))}] }
     emit ramp_start_mv [expr {$worst * 1e3}]
 }
 
@@ -485,7 +497,7 @@ proc clockmeas::trimstep {dir} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "clockmeas.tcl"} {
-    set modes {osc trim drift line ipd runt reenable stopped trimstep}
+    set modes {osc untrim trim drift line ipd runt reenable stopped trimstep}
     if {[llength $argv] != 1 || [lindex $argv 0] ni $modes} {
         puts stderr "usage: tclsh benches/clockmeas.tcl ([join $modes |])"
         exit 2

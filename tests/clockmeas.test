@@ -115,6 +115,20 @@ test osc-wake-not-first-edge {the long first period is not taken as settled} -bo
     list [format %.1f [expr {$wake * 1e6}]] $index
 } -result {125.0 2}
 
+test untrim-first-period {a mismatch sample's frequency comes from its first whole period} -body {
+    set dir [scratch]
+    write_clock [file join $dir untrim.txt] [edges_from 60e-6 {30.6e-6 30.5e-6}] 5e-6 1e-6 0
+    set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 SIGNOFF_VDD=3.3 tclsh $::script untrim]
+    regexp {f_err_pct = ([0-9.e+-]+)\nramp_start_mv = ([0-9.e+-]+)} $out -> error start
+    list [format %.4f $error] [format %.4f $start]
+} -result {-0.2694 0.0000}
+
+test untrim-one-edge {a sample that never completes a period fails} -body {
+    set dir [scratch]
+    write_clock [file join $dir untrim.txt] [list 60e-6] 5e-6 1e-6 0
+    clockmeas::untrim $dir
+} -returnCodes error -match glob -result {*only 1 rising CLK edges*}
+
 test trim-both-orders {the reach is the smaller side whichever side it is} -body {
     set results {}
     foreach {up down} {0.60 0.30 0.40 0.20} {
