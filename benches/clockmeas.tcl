@@ -155,6 +155,14 @@ proc clockmeas::frequency {table} {
     return [expr {1.0 / [settled_period $edges]}]
 }
 
+# Frequency of the first whole period after EN. It lies 0.012 to 0.014 % above the settled one at
+# the three locked corners, alike at each, so ratios of such frequencies keep it out.
+proc clockmeas::first_frequency {table} {
+    set edges [crossings [column $table time] [column $table v(clk)] [threshold] rise]
+    if {[llength $edges] < 2} { fail "only [llength $edges] rising CLK edges" }
+    return [expr {1.0 / ([lindex $edges 1] - [lindex $edges 0])}]
+}
+
 # First rising edge whose own period (from the edge before) lies within 1% of the settled period
 proc clockmeas::wake {table {which 0}} {
     variable settle_tol
@@ -211,13 +219,11 @@ proc clockmeas::osc {dir} {
     emit ramp_start_mv [expr {$worst * 1e3}]
 }
 
-# Untrimmed frequency of a mismatch sample from the first whole period after EN, which lies within
-# 0.013 % of the settled one at typical, and the starts of the three ramps before its end
+# Untrimmed frequency of a mismatch sample from its first whole period, and the starts of the three
+# ramps before its end
 proc clockmeas::untrim {dir} {
     set table [read_table [file join $dir untrim.txt]]
-    set edges [crossings [column $table time] [column $table v(clk)] [threshold] rise]
-    if {[llength $edges] < 2} { fail "only [llength $edges] rising CLK edges" }
-    emit f_err_pct [error_pct [expr {1.0 / ([lindex $edges 1] - [lindex $edges 0])}]]
+    emit f_err_pct [error_pct [first_frequency $table]]
     set worst 0.0
     foreach start [ramp_starts $table 3] { set worst [expr {max($worst, abs($start))}] }
     emit ramp_start_mv [expr {$worst * 1e3}]
@@ -259,10 +265,10 @@ proc clockmeas::drift {dir} {
     foreach needed {-40 27 85} {
         if {$needed ni $temps} { fail "no drift run at $needed C" }
     }
-    set reference [frequency [read_table [file join $dir drift_27.txt]]]
+    set reference [first_frequency [read_table [file join $dir drift_27.txt]]]
     set worst 0.0
     foreach path $files temp $temps {
-        set f [frequency [read_table $path]]
+        set f [first_frequency [read_table $path]]
         set change [expr {($f / $reference - 1.0) * 100.0}]
         emit [format "drift_at_%s_pct" [string map {- m} $temp]] $change
         set worst [expr {max($worst, abs($change))}]
@@ -297,15 +303,15 @@ proc clockmeas::ipd {dir} {
     emit pd_level_mv [expr {$highest * 1e3}]
 }
 
-# Power-down entered near a CLK rise. The half-period comes from runt_base.txt, which never
-# powers down; every other runt_*.txt drops EN once. Each CLK high pulse must be whole, and no CLK
+# Power-down entered near a CLK rise. The half-period comes from the first whole period of
+# runt_base.txt, which never powers down; every other runt_*.txt drops EN once. Each CLK high pulse must be whole, and no CLK
 # rise may come later than one period after EN fell.
 proc clockmeas::runt {dir} {
     set level [threshold]
     set base [read_table [file join $dir runt_base.txt]]
     set rises [crossings [column $base time] [column $base v(clk)] $level rise]
-    if {[llength $rises] < 3} { fail "runt_base.txt: only [llength $rises] rising CLK edges" }
-    set half [expr {([lindex $rises 2] - [lindex $rises 1]) / 2.0}]
+    if {[llength $rises] < 2} { fail "runt_base.txt: only [llength $rises] rising CLK edges" }
+    set half [expr {([lindex $rises 1] - [lindex $rises 0]) / 2.0}]
     set files [lsearch -all -inline -not [lsort [glob -nocomplain -directory $dir runt_*.txt]] */runt_base.txt]
     if {[llength $files] == 0} { fail "no power-down runs runt_*.txt" }
     set shortest Inf

@@ -12,21 +12,17 @@ let supply = @vvddl[pwl]
 let half = supply[3] / 2
 let cap = @vstepcap[dc]
 
-* each temperature runs to the third CLK rise after EN
+* each temperature runs to the second CLK rise after EN
 foreach celsius -40 -10 27 55 85
   set temp = $celsius
   stop when v(clk) gt $&half
   tran 50n 600u 0 $&cap
-  let rises = 1
-  while rises lt 3
-    delete all
-    stop when v(clk) lt $&half
-    resume
-    delete all
-    stop when v(clk) gt $&half
-    resume
-    let rises = rises + 1
-  end
+  delete all
+  stop when v(clk) lt $&half
+  resume
+  delete all
+  stop when v(clk) gt $&half
+  resume
   delete all
   wrdata drift_{$celsius}.txt v(en) v(clk)
 end

@@ -29,15 +29,15 @@ end
 delete all
 wrdata reenable.txt v(en) v(clk)
 
-* EN falls 5 us after the second CLK rise, so entry waits for the CLK fall, and rises again 5 ns
+* EN falls 5 us after the first CLK rise, so entry waits for the CLK fall, and rises again 5 ns
 * after that fall. Measures live in the first run's plot, so the times are kept as variables.
 meas tran level find v(vdrive) at=2u
 let half = level / 2
-meas tran rise2 when v(clk)=$&half rise=2
-meas tran fall2 when v(clk)=$&half fall=2
-let off = rise2 + 5u
+meas tran rise1 when v(clk)=$&half rise=1
+meas tran fall1 when v(clk)=$&half fall=1
+let off = rise1 + 5u
 let offb = off + 1n
-let on = fall2 + 5n
+let on = fall1 + 5n
 let onb = on + 1n
 let stop = on + 200u
 set level = "$&level"

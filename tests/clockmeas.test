@@ -182,6 +182,13 @@ test runt-cut-pulse {a CLK pulse cut by power-down is found, as a share of the h
     list [format %.4f $share] $late
 } -result {0.2000 0}
 
+test runt-base-one-rise {a base run without a whole period fails} -body {
+    set dir [scratch]
+    write_clock [file join $dir runt_base.txt] [list 60e-6] 5e-6 1e-6 0
+    write_clock [file join $dir runt_on.txt] [edges_from 60e-6 {30e-6}] 5e-6 1e-6 0
+    clockmeas::runt $dir
+} -returnCodes error -match glob -result {*runt_base.txt: only 1 rising CLK edges*}
+
 test runt-late-rise {a clock that keeps running after EN fell is counted} -body {
     set dir [scratch]
     write_clock [file join $dir runt_base.txt] [edges_from 60e-6 {30e-6 30e-6 30e-6}] 5e-6 1e-6 0
@@ -289,6 +296,16 @@ test drift-known-answer {drift is the largest change from 27 C, with the sign ke
     }
     set figures
 } -result {drift_at_m40_pct -0.990 drift_at_27_pct 0.000 drift_at_85_pct 0.503 drift_pct 0.990}
+
+test drift-first-period {drift compares the first whole periods, which is all a run to the second rise holds} -body {
+    set dir [scratch]
+    foreach celsius {-40 27 85} periods {{30.3e-6 29e-6} {30e-6 31e-6} {29.85e-6 30e-6}} {
+        write_clock [file join $dir drift_$celsius.txt] [edges_from 10e-6 $periods] 1e-6 1e-6 0
+    }
+    set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script drift]
+    regexp {drift_pct = ([0-9.e+-]+)} $out -> drift
+    format %.3f $drift
+} -result 0.990
 
 test drift-missing-end {a drift run without 85 C fails} -body {
     set dir [scratch]
