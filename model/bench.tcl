@@ -33,8 +33,7 @@ proc bench::slurp {path} {
     return $text
 }
 
-# ngspice in batch; an error or a stopped step in its log voids the run. A stop on a
-# condition prints "interrupted" and "too many iterations" too, so those pass.
+# ngspice in batch, voided by what params::spice_failure finds in its log
 proc bench::spice {dir name} {
     set log [file join $dir $name.log]
     set here [pwd]
@@ -45,11 +44,8 @@ proc bench::spice {dir name} {
         params::fail "ngspice $name.sp failed: [lindex [split $message \n] 0] (see $log)"
     }
     set text [slurp $log]
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|timestep too small|singular matrix} $line]} {
-            params::fail "ngspice $name.sp: $line"
-        }
-    }
+    set failure [params::spice_failure $text]
+    if {$failure ne ""} { params::fail "ngspice $name.sp: $failure" }
     return $text
 }
 
@@ -87,7 +83,7 @@ Ren en_src en_hv 1k
 Renb enb_src enb_hv 1k
 }
     foreach bit [bits $tc 3] index {2 1 0} {
-        append deck "Vtc$index tc${index}_src 0 \{vdd*$bit\}\nRtc$index tc${index}_src tc_hv$index 1k\n"
+        append deck "Vtc$index tc${index}_src 0 pwl(0 0 1u \{vdd*$bit\})\nRtc$index tc${index}_src tc_hv$index 1k\n"
     }
     append deck {
 * ich held by the sweep source: 0 V while the loop starts, then 0 to 0.7 V at 17 mV/us
@@ -110,11 +106,14 @@ Xw_vth vth 0 cparasitic c=40f
 Xw_ibc1 ibc1 0 cparasitic c=20f
 Xw_ibc2 ibc2 0 cparasitic c=20f
 
+* Every source starts at 0 V, so the run starts from the discharged state with uic. The
+* extracted npn13G2 units run with the kit's self-heating, and above about 65 C the operating
+* point search meets a NaN in it and a singular matrix before gmin stepping mends it.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ich_src) i(vichm) v(vth) i(vbc1m) i(vbc2m)
-tran 50n 80u 0 20n
+tran 50n 80u 0 20n uic
 wrdata igen.txt v(ich_src) i(vichm) v(vth) i(vbc1m) i(vbc2m)
 .endc
 .end

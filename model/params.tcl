@@ -77,6 +77,26 @@ proc params::halves {table level} {
     return $result
 }
 
+# The line of an ngspice log that voids its run, or "" when there is none. A singular matrix is
+# forgiven once gmin or source stepping completes after it, because the operating point was found
+# after all. Only ngspice's stderr keeps its order in the log (stdout is buffered), so the table
+# of the initial solution cannot mark where the transient starts. Every stop on a condition
+# prints "interrupted" and "too many iterations", and those pass.
+proc params::spice_failure {text} {
+    set pending ""
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {[regexp -nocase {^error|timestep too small} $line]} { return $line }
+        if {[regexp -nocase {singular matrix} $line]} {
+            if {$pending eq ""} { set pending $line }
+        } elseif {[regexp -nocase {(gmin|source) stepping completed} $line]} {
+            set pending ""
+        }
+    }
+    if {$pending ne ""} { return "$pending (no gmin or source stepping completed after it)" }
+    return ""
+}
+
 # last upward crossing of the threshold node by a bank within (from, to)
 proc params::bank_crossing {time bank vth from to} {
     set difference {}

@@ -1,26 +1,53 @@
-# Runs each block's shortest bench at the crossings of runs/crossings.toml and writes runs/crossings.md.
-# usage: tclsh runs/crossings.tcl ?JOBS?   (JOBS runs at a time, 3 by default)
+# Runs each block's shortest bench, and the model and drift benches, at the crossings of
+# runs/crossings.toml and writes runs/crossings.md.
+# usage: tclsh runs/crossings.tcl ?JOBS? ?-only BENCH,...? ?-at CROSSING,...? ?-out FOLDER? ?-record FILE?
 
+set usage "usage: tclsh runs/crossings.tcl ?JOBS? ?-only BENCH,...? ?-at CROSSING,...? ?-out FOLDER? ?-record FILE?"
 set jobs 3
-if {[llength $argv] > 1 || ([llength $argv] == 1
-        && (![string is integer -strict [lindex $argv 0]] || [lindex $argv 0] < 1))} {
-    puts stderr "usage: tclsh runs/crossings.tcl ?JOBS?"
+set only {}
+set at {}
+set out build/signoff
+set record runs/crossings.md
+set arguments $argv
+if {[llength $arguments] > 0 && [string index [lindex $arguments 0] 0] ne "-"} {
+    set jobs [lindex $arguments 0]
+    set arguments [lrange $arguments 1 end]
+}
+if {![string is integer -strict $jobs] || $jobs < 1 || [llength $arguments] % 2 != 0} {
+    puts stderr $usage
     exit 2
 }
-if {[llength $argv] == 1} { set jobs [lindex $argv 0] }
+foreach {option value} $arguments {
+    switch -- $option {
+        -only { set only [split $value ,] }
+        -at { set at [split $value ,] }
+        -out { set out $value }
+        -record { set record $value }
+        default {
+            puts stderr $usage
+            exit 2
+        }
+    }
+}
 cd [file dirname [file dirname [file normalize [info script]]]]
+if {([llength $only] > 0 || [llength $at] > 0) && $record eq "runs/crossings.md"} {
+    puts stderr "crossings: a partial run (-only, -at) must not overwrite runs/crossings.md; give -record"
+    exit 2
+}
 
 set config runs/crossings.toml
-set record runs/crossings.md
 set reference signoff/gumsleep.toml
 set originals [list signoff/gumsleep.limits.toml $reference]
 
 # crossings of each bench, longest runs first
 set generic {ss_cold_typ ff_hot_3v0 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot}
 set kit_corners {tt_27 ss_27 ff_27 sf_27 fs_27}
+set model_crossings [concat $generic ss_wcs_hot]
 set plan [list \
+    drift $model_crossings \
     line $kit_corners \
     osc [concat $generic {ss_cold_3v6 ff_hot_3v6}] \
+    model $model_crossings \
     iface $generic \
     core $generic \
     shift [concat $generic $kit_corners {sf_cold sf_hot fs_cold fs_hot}] \
@@ -40,7 +67,33 @@ set blocks [list \
     shift "gs_iface up-shifters" gs_iface \
     iface "gs_iface" gs_iface \
     line "whole oscillator" $whole \
-    osc "whole oscillator" $whole]
+    osc "whole oscillator" $whole \
+    drift "whole oscillator from -40 to 85 C" $whole \
+    model "model parameters from block runs, then the whole oscillator at the calibrated code" $whole]
+
+# a partial run keeps the benches and crossings asked for
+if {[llength $only] > 0 || [llength $at] > 0} {
+    set known [concat {*}[dict values $plan]]
+    foreach name $only {
+        if {![dict exists $plan $name]} {
+            puts stderr "crossings: $name is not a bench of this script"
+            exit 2
+        }
+    }
+    foreach name $at {
+        if {$name ni $known} {
+            puts stderr "crossings: no bench of this script runs at $name"
+            exit 2
+        }
+    }
+    set kept {}
+    foreach {bench crossings} $plan {
+        if {[llength $only] > 0 && $bench ni $only} { continue }
+        if {[llength $at] > 0} { set crossings [lmap crossing $crossings {expr {$crossing in $at ? $crossing : [continue]}}] }
+        if {[llength $crossings] > 0} { lappend kept $bench $crossings }
+    }
+    set plan $kept
+}
 
 # ---- Configuration tables ---------------------------------------------------------------------
 
@@ -210,13 +263,13 @@ proc vddl {corner} {
 # ---- Runs ---------------------------------------------------------------------------------------
 
 proc launch {} {
-    global queue running jobs config output started
+    global queue running jobs config output started out
     while {$running < $jobs && [llength $queue] > 0} {
         set pair [lindex $queue 0]
         set queue [lrange $queue 1 end]
         lassign $pair bench crossing
         set command [list signoff sim $config $bench --corner $crossing -j 1 \
-                --out build/signoff/crossings.sim.$bench.$crossing]
+                --out $out/crossings.sim.$bench.$crossing]
         set output($pair) ""
         set started($pair) [clock milliseconds]
         if {[catch {open |[concat $command [list 2>@1]] r} channel]} {
@@ -252,11 +305,11 @@ proc collect {channel pair} {
 }
 
 proc finish {pair status note} {
-    global output started seconds exit_status done total
+    global output started seconds exit_status done total out
     append output($pair) $note
     set seconds($pair) [expr {([clock milliseconds] - $started($pair)) / 1000.0}]
     set exit_status($pair) $status
-    set folder build/signoff/crossings.sim.[join $pair .]
+    set folder $out/crossings.sim.[join $pair .]
     file mkdir $folder
     set channel [open $folder/signoff.log w]
     puts -nonewline $channel $output($pair)
@@ -300,13 +353,19 @@ proc parse {bench crossing text} {
     return $result
 }
 
-# a failed run's own errors from its ngspice log, where signoff's message leaves them out
+# a failed run's own errors from its ngspice log (a command bench's own log), where signoff's
+# message leaves them out
 proc log_errors {bench crossing message} {
-    set path build/signoff/crossings.sim.$bench.$crossing/spec/$bench/$crossing/run.log
-    if {![file readable $path]} { return "" }
-    set channel [open $path r]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    global out
+    set folder $out/crossings.sim.$bench.$crossing/spec/$bench/$crossing
+    set lines {}
+    foreach name {run.log command.log} {
+        if {![file readable $folder/$name]} { continue }
+        set channel [open $folder/$name r]
+        lappend lines {*}[split [read $channel] "\n"]
+        close $channel
+    }
+    if {[llength $lines] == 0} { return "" }
     set errors [lsearch -all -inline -regexp -nocase $lines {error|too small|abort|singular|no convergence}]
     set unseen {}
     foreach line [lsort -unique $errors] {
@@ -365,7 +424,8 @@ foreach path $originals {
     }
 }
 
-foreach folder [glob -nocomplain -directory build/signoff crossings.sim.*] { file delete -force $folder }
+file mkdir $out
+foreach folder [glob -nocomplain -directory $out crossings.sim.*] { file delete -force $folder }
 set queue {}
 foreach {bench crossings} $plan {
     foreach crossing $crossings { lappend queue [list $bench $crossing] }
@@ -383,7 +443,7 @@ set changed {}
 if {![catch {exec git rev-parse --short HEAD} head]} {
     set commit "commit $head"
     catch {
-        foreach line [split [exec git status --porcelain -- spice layout benches $config] "\n"] {
+        foreach line [split [exec git status --porcelain -- spice layout benches model rtl tb $config] "\n"] {
             if {$line ne ""} { lappend changed [string range $line 3 end] }
         }
     }
@@ -478,10 +538,42 @@ foreach {bench about cells} $blocks {
                 set cell ""
             }
             lappend cells $cell
+            set cell_of($pair,$column) $cell
         }
+        set outcome_of($pair) $outcome
         lappend lines "| [join [concat [list $crossing] $cells [list $outcome [format %.0f $seconds($pair)]]] { | }] |"
     }
     lappend sections [join $lines "\n"]
+}
+
+# cal, agree and drift side by side at the crossings of the model and drift benches
+set summary {}
+set summed {}
+foreach bench {model drift} {
+    if {![dict exists $plan $bench]} { continue }
+    foreach crossing [dict get $plan $bench] {
+        if {$crossing ni $summed} { lappend summed $crossing }
+    }
+}
+if {[llength $summed] > 0} {
+    lappend summary "## Model and drift" ""
+    lappend summary "| crossing | cal (%) | agree (%) | drift (%) |" "|---|---|---|---|"
+    foreach crossing $summed {
+        set cells {}
+        foreach {bench column} {model cal_err_pct model agree_pct drift drift_pct} {
+            set pair [list $bench $crossing]
+            if {![info exists outcome_of($pair)]} {
+                lappend cells "not run"
+            } elseif {$outcome_of($pair) eq "failed"} {
+                lappend cells "failed"
+            } elseif {[info exists cell_of($pair,$column)] && $cell_of($pair,$column) ne ""} {
+                lappend cells $cell_of($pair,$column)
+            } else {
+                lappend cells "not printed"
+            }
+        }
+        lappend summary "| [join [concat [list $crossing] $cells] { | }] |"
+    }
 }
 
 # ---- Record -------------------------------------------------------------------------------------
@@ -497,8 +589,8 @@ if {[dict size $drawn] > 0} {
 } else {
     set source "the schematics `spice/{cell}.sp` $source"
 }
-set intro "Generated by `runs/crossings.tcl` (`make crossings`). Each block's shortest bench was run once\
-at the crossings of the specification's ranges, which `$config` defines as corners, with\
+set intro "Generated by `runs/crossings.tcl` (`make crossings`). Each bench below ran once at its\
+crossings of the specification's ranges, which `$config` defines as corners, with\
 `signoff sim $config BENCH --corner CROSSING`. Each run has one ngspice thread and $jobs ran at a\
 time, $total runs in [format %.0f $wall_minutes] min of wall time. The netlists are $source.\
 signoff judged each figure against its copy of the project's row (from [join $originals { and }]),\
@@ -510,10 +602,14 @@ if {[llength $sampled] > 0} {
     append intro " Each crossing is one run without mismatch, so the rows over mismatch samples\
             ([join $sampled {, }]) are not judged here either."
 }
+if {[llength $only] > 0 || [llength $at] > 0} {
+    append intro " This is a partial run of [join [dict keys $plan] {, }] at [join [lsort -unique [concat {*}[dict values $plan]]] {, }]."
+}
 puts $channel $intro
 puts $channel ""
 puts $channel "The crossings are below. The line and shift benches set their own supplies (3.0, 3.3 and\
-3.6 V, and 3.6 V with 1.08 V), and the line is taken at 27 C."
+3.6 V, and 3.6 V with 1.08 V), and the line is taken at 27 C. The drift bench sweeps the temperature\
+from -40 to 85 C itself, so a crossing's own temperature does not enter its figure."
 puts $channel ""
 puts $channel "| crossing | MOS | VDD (V) | VDDL (V) | temp (C) | res, cap, hbt | benches |"
 puts $channel "|---|---|---|---|---|---|---|"
@@ -529,6 +625,10 @@ dict for {name corner} $corners {
 puts $channel ""
 foreach section $sections {
     puts $channel $section
+    puts $channel ""
+}
+if {[llength $summary] > 0} {
+    puts $channel [join $summary "\n"]
     puts $channel ""
 }
 puts $channel "## Misses and failed runs"

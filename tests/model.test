@@ -101,4 +101,40 @@ test figures-missing {a missing figure fails} -body {
     params::need [params::figures "code = 59\n"] {code err} "the run"
 } -returnCodes error -match glob -result {*printed no err*}
 
+proc case_text {name} {
+    global cases
+    set channel [open [file join $cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test log-clean {a log without warnings passes} -body {
+    params::spice_failure "Note: No compatibility mode selected!\nNo. of Data Rows : 4559\n"
+} -result {}
+
+test log-stopped {the lines of a stop on a condition pass} -body {
+    params::spice_failure "5 : condition met: stop  when v(ck) > 1.5\ndoAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+} -result {}
+
+test log-recovered {a singular matrix at the power-on point that gmin stepping mends passes} -body {
+    params::spice_failure [case_text model_log_recovered.txt]
+} -result {}
+
+test log-transient-op {a singular matrix that only the transient op gets past fails} -body {
+    params::spice_failure [case_text model_log_transient_op.txt]
+} -match glob -result {Warning: singular matrix:*no gmin or source stepping completed after it*}
+
+test log-op-failed {a failed operating point fails on its first error} -body {
+    params::spice_failure [case_text model_log_op_failed.txt]
+} -result {Error: Transient op failed, timestep too small}
+
+test log-late-singular {a singular matrix after the stepping completed fails} -body {
+    params::spice_failure "Warning: singular matrix:  check node a\nNote: Dynamic gmin stepping completed\nWarning: singular matrix:  check node b\n"
+} -result {Warning: singular matrix:  check node b (no gmin or source stepping completed after it)}
+
+test log-timestep {a stopped transient fails even after a mended operating point} -body {
+    params::spice_failure "Warning: singular matrix:  check node a\nNote: Dynamic gmin stepping completed\ndoAnalyses: TRAN:  Timestep too small; trouble with xdut.q1\n"
+} -result {doAnalyses: TRAN:  Timestep too small; trouble with xdut.q1}
+
 cleanupTests

@@ -274,6 +274,20 @@ schematic; the records in `runs/` name their own runs.
   the bench's own folder. The log check then took ngspice's "simulation interrupted" and "too many
   iterations", which every `stop when` prints, for a failed run; it now fails on an error line, a
   'timestep too small' or a singular matrix.
+- **The model bench stopped at slow MOS and passives, 85 C.** At the crossing ss_wcs_hot (ss, wcs,
+  85 C, 3.0 V) the gs_igen deck's power-on operating point printed "singular matrix" at a node in
+  the middle of R_P, and the bench's log check voided the run although gmin stepping then
+  converged. No node lacks a DC path. The extracted npn13g2 units carry only nx=1, so they run
+  with the kit's self-heating (selft=1), unlike the schematic, and from about 65 C ngspice's
+  operating-point search meets a NaN in the self-heating and then a singular matrix. A lone
+  diode-connected unit shows this at 70 C but not at 60 C, and with selft=0 put back in a copy of
+  the extraction the warning is gone. The gs_igen deck now ramps every source from 0 V and starts
+  from that discharged state with uic. Its figures are unchanged (ss_wcs_hot to 1e-10, tt to nine
+  digits). The whole-oscillator deck runs as the osc bench does and still recovers by gmin
+  stepping at that crossing, so the log check forgives a singular matrix when gmin or source
+  stepping completes after it, and still fails one that only the transient's own operating point
+  gets past or that comes later (`signoff sim runs/crossings.toml model --corner ss_wcs_hot`: cal
+  +0.241 %, agree 0.117 %).
 - **Icarus compares strings wrongly in a case statement.** The model's parameter reader matched
   `vth` as `c0`, with "operand width mismatch" from vvp. It uses an if-else chain, and a file that
   lacks one of the five parameters is an error.
