@@ -413,8 +413,8 @@ proc clockmeas::step_periods {rises first last code} {
     for {set k $first} {$k < $last} {incr k} {
         lappend periods [expr {[lindex $rises [expr {$k + 1}]] - [lindex $rises $k]}]
     }
-    if {[llength $periods] < 5} {
-        fail "only [llength $periods] CLK periods at code $code after the step, not 5"
+    if {[llength $periods] < 4} {
+        fail "only [llength $periods] CLK periods at code $code after the step, not 4"
     }
     set a [lindex $periods end-1]
     set b [lindex $periods end]

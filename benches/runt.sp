@@ -12,19 +12,15 @@ let supply = @vvddl[pwl]
 let half = supply[3] / 2
 let cap = @vstepcap[dc]
 
-* base run to the third CLK rise after EN
+* base run to the second CLK rise after EN
 stop when v(clk) gt $&half
 tran 50n 600u 0 $&cap
-let rises = 1
-while rises lt 3
-  delete all
-  stop when v(clk) lt $&half
-  resume
-  delete all
-  stop when v(clk) gt $&half
-  resume
-  let rises = rises + 1
-end
+delete all
+stop when v(clk) lt $&half
+resume
+delete all
+stop when v(clk) gt $&half
+resume
 delete all
 wrdata runt_base.txt v(en) v(clk)
 

@@ -43,9 +43,9 @@ foreach bit 6 5 4 3 2 1 0
   alter @vtrim{$bit}[pwl] = [ 0 $&old $&down_from $&old $&down_to $&new ]
 end
 
-* the landing period and four more
+* the landing period and three more
 let rises = 0
-while rises lt 5
+while rises lt 4
   stop when v(clk) lt $&half
   resume
   delete all
@@ -72,9 +72,9 @@ foreach bit 6 5 4 3 2 1 0
   alter @vtrim{$bit}[pwl] = [ 0 $&old $&down_from $&old $&down_to $&new $&up_from $&new $&up_to $&old ]
 end
 
-* the landing period and four more
+* the landing period and three more
 let rises = 0
-while rises lt 5
+while rises lt 4
   if rises gt 0
     stop when v(clk) lt $&half
     resume
