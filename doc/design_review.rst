@@ -59,7 +59,11 @@ First round
      - medium
      - Saturating counter, error on overflow, on a final count outside 62,500 +/- 1 % and when the
        oscillator stops.
-     - Not built yet: the trim controller and its bench cases are listed in ``signoff/pending``.
+     - ``logic`` (``tb/gs_tb.sv``): the cases "14 kHz" (the first count saturates and err
+       rises), "osc stopped", "osc stuck high" and "osc stops mid-run" (timeout with err),
+       "count 131,071", and "ss_cold -30 %" and "ff_hot +30 %" beyond the trim's reach, each
+       ending in err with the previous TRIM kept; "tt -30 %" and "tt +30 %" lie within reach
+       and calibrate without err.
    * - DR7
      - The drift budget was a root-sum-square of terms that are fixed at one corner.
      - medium
