@@ -33,9 +33,10 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# TC code sweep at typical with the drift bench, recorded in runs/tc_sweep.md
+# TC code sweep at typical with the drift bench, recorded in runs/tc_sweep.md; JOBS runs at a
+# time, 4 by default
 tc-sweep: $(GDS)
-	signoff sim $(CONFIG) drift --corner tt --at tc=0,1,2,3,4,5,6,7
+	signoff sim $(CONFIG) drift --corner tt --at tc=0,1,2,3,4,5,6,7 -j $(or $(JOBS),4)
 	tclsh runs/tc_sweep.tcl build/signoff/gumsleep.sim.drift/spec/drift > runs/tc_sweep.md
 
 # CPU time of every whole-circuit deck at each corner, with ngspice's statistics of the tt decks,
@@ -56,8 +57,9 @@ timestep: $(GDS)
 drift-mc: $(GDS)
 	tclsh runs/drift_mc.tcl $(JOBS) > runs/drift_mc.md
 
-# each block's shortest bench at the crossings of the ranges, outside CI, recorded in
-# runs/crossings.md; make crossings JOBS=2 runs fewer at a time than the default 3
+# each block's shortest bench, and the model and drift benches, at the crossings of the ranges,
+# outside CI, recorded in runs/crossings.md; make crossings JOBS=2 runs fewer at a time than the
+# default 3
 crossings: $(GDS)
 	tclsh runs/crossings.tcl $(JOBS)
 

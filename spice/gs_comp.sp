@@ -18,11 +18,13 @@ XMT2 tail2 nbias VSS VSS sg13_hv_nmos w=1u l=10u m=5 as=0.34p ad=0.34p ps=2.68u 
 
 * preamp
 * The pair's bulk is on VDD: body effect lifts the tail and gives the pair its drain
-* headroom over the diode loads at 0.46 V input.
+* headroom over the diode loads at 0.46 V input. The loads are short enough that the pair is
+* saturated from 0 V input as well. With 16 um loads it sat in triode at the foot of each ramp
+* at 3.0 V, and its gate charge, taken from the ramp, then moved with VDD through the body effect.
 XM1 d1 inp tail VDD sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ weak inversion for gm, 40 um2 for offset
 XM2 d2 inn tail VDD sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ weak inversion for gm, 40 um2 for offset
-XM3 d1 d1 VSS VSS sg13_hv_nmos w=0.4u l=16u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low gm sets gain 5, small area keeps the pole near 40 ns
-XM4 d2 d2 VSS VSS sg13_hv_nmos w=0.4u l=16u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low gm sets gain 5, small area keeps the pole near 40 ns
+XM3 d1 d1 VSS VSS sg13_hv_nmos w=0.4u l=8u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low gm for gain, low enough VGS for the pair's headroom
+XM4 d2 d2 VSS VSS sg13_hv_nmos w=0.4u l=8u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ low gm for gain, low enough VGS for the pair's headroom
 
 * Keep-alive of about 10 nA a side. Without it the overdriven diode floats, which
 * slows the recovery and stops the operating point from converging.
