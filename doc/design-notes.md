@@ -200,6 +200,33 @@ schematic; the records in `runs/` name their own runs.
   The row stays unmet in `signoff/pending` with its best figure. Reaching 0.1 % needs NMOS cascodes
   on MN2 and MN3 of gs_igen with a bias of their own, and a clamp release that does not follow VDD
   yet keeps the ramp start.
+- **The comparator's input charge set most of the line.** The split by cause in
+  `runs/line_parts.md` uses ammeters in I_ch and in each comparator input, with the currents of
+  the schematic gs_igen's devices, at 3.0 and 3.6 V and 27 C. It put -0.097 % of tt's -0.149 %
+  into the charge that gs_comp's input pair takes from the ramp, -0.157 % of -0.220 % at ff and
+  -0.205 % of -0.261 % at sf. The pair's bulk sits on VDD for headroom, but with 16 um diode loads
+  the pair was still in triode for the first 0.15 V of each ramp at 3.0 V (25 mV of drain headroom
+  at 0 V input at tt, 13 mV at sf). Its gate charge then followed VDD through the body effect: 29
+  fC a ramp at 3.0 V and 23.6 fC at 3.6 V at tt. With the loads at 0.4/8 um the pair keeps at
+  least 150 mV from 0 V input, and the charge moves by under 1 fC. The line with gs_igen extracted
+  is now 0.073 % at tt, 0.086 % at ff_hot, 0.063 % at ss_cold and 0.077 % at sf (`signoff sim` of
+  `line`), against 0.138, 0.204, 0.094 and 0.246 % before, and the other kit MOS corners at 27 C
+  give 0.065 to 0.083 %. The preamp gain falls from 5.5 to 4.0, so comp_delay_sigma rises from
+  38.7 to 49.9 ns (limit 67 ns). Drift falls to 0.054 % at tt and 0.040 % at ss_cold and rises to
+  0.098 % at ff_hot, from 0.149, 0.206 and 0.058 % in the same tree. The planted comparator fault
+  was refreshed to the new context of gs_comp.
+- **What is left of the line lies in gs_igen.** Impact ionisation in MN3 (-0.036 to -0.045 %)
+  and I_P rising through MN2's drain (-0.019 %) do not divide out. MN3's drain offset divides out
+  of I_C but not out of the PTAT legs, which gives +0.005 %. NMOS cascodes on MN2 and MN3 were
+  tried on a copy of the schematic, with their gates on vbc, one PMOS VSG above vgn (a follower in
+  its own well fed by an I_P/4 copy), so MN2 and MN3 keep about 0.45 to 0.65 V across them
+  whatever VDD does. With them the line on the schematic is 0.021 % at tt, 0.025 % at ff_hot,
+  0.019 % at ss_cold and 0.021 % at sf, and start-up (5.3 to 6.1 us), the loop margin (5.95 dB)
+  and the ramp start (0.20 mV at ff_hot) hold. The change waits for gs_igen to be drawn again.
+- **The clamp release partly cancels itself.** At 3.6 V the clamp gate reaches 10 % of VDD 4.5 ns
+  sooner a half-period (-0.029 % at tt), but the faster edge leaves the bank 0.2 mV lower at that
+  moment (+0.041 %), so the clamp adds only +0.012 % net. A clamp release that does not follow VDD
+  would therefore not help.
 - **The stopped-clock bench stopped in ngspice.** With the line changes in, CI's `stopped` runs
   ended with 'timestep too small' at an npn13G2 of gs_igen (Q1, or at ff_hot a unit of Q2) at tt and
   ff_hot, and at ss_cold the run ended 10 ns short of its measuring window. The stops came at the EN
