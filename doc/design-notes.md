@@ -197,9 +197,9 @@ schematic; the records in `runs/` name their own runs.
      start higher, so this was dropped.
   With TC code 4 (below) CI's run gives 0.211 % at ff_hot, 0.144 % at tt and 0.0998 % at ss_cold,
   and `runs/line_parts.md` puts -0.151 % of the -0.211 % at ff (3.6 V, 27 C) in the ramps.
-  The row stays unmet in `signoff/pending` with its best figure. Reaching 0.1 % needs NMOS cascodes
-  on MN2 and MN3 of gs_igen with a bias of their own, and a clamp release that does not follow VDD
-  yet keeps the ramp start.
+  The row then stayed unmet in `signoff/pending`, in the belief that reaching 0.1 % needed NMOS
+  cascodes on MN2 and MN3 and a clamp release that does not follow VDD. The split by cause below
+  found the larger part in the comparator instead.
 - **The comparator's input charge set most of the line.** The split by cause in
   `runs/line_parts.md` uses ammeters in I_ch and in each comparator input, with the currents of
   the schematic gs_igen's devices, at 3.0 and 3.6 V and 27 C. It put -0.097 % of tt's -0.149 %
