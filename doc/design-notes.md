@@ -276,6 +276,42 @@ schematic; the records in `runs/` name their own runs.
   faults added (4 min of faults after the spec). What is left is the stopped-clock bench itself (15
   to 17 min a corner with backward Euler and two passes) and the cost of a simulated period.
 
+- **Where a whole-circuit period's CPU goes.** ngspice's statistics of the `osc` deck at tt
+  (`runs/cost.md`, run again alone with `rusage all`) put 82 % of the analysis in device
+  evaluation and the rest in the matrix factor and solve, and `perf record` of the same deck puts
+  45 % of all cycles in the PSP model's own evaluation and another 17 % in its Jacobian load and in
+  the maths library. A time point is cheap where nothing switches (two Newton
+  iterations), and each swap of the banks, the power-on and the EN edge take 400 to 800 accepted
+  points at picosecond steps, with about one point in six rejected. With the 20 ns cap the ramps
+  hold 60 % of all points. So the cost a period is set by the kit's MOS model, the swap's edges
+  and the cap, and not by the solver.
+- **The step cap stays at 20 ns, three attempts.** (1) No cap, error control by the truncation
+  error alone: 25 % less CPU at tt, but the comparator's decision is then taken one step early now
+  and then, and a half-period comes out 33 to 200 ns short: 33 ns in the first period at ff taken
+  to -40 C, and 200 ns in the fifth at tt in a deck whose TRIM pins were driven through resistors.
+  (2) A 40 ns cap gives the same fault in the second period at ss_cold (41 ns, 0.09 % of f) and
+  at ff taken to -40 C (38 ns). Plain runs without any stop and resume give the same short half,
+  so the bench's stops are not its cause. (3) Tighter charge tolerance in place of the cap
+  (chgtol 1e-16 or 1e-17 with a 1 us or 40 ns cap) keeps every period right but costs 10 % more
+  than the 20 ns cap. Looser tolerances with the cap (reltol 2e-4, trtol 10 or 14, chgtol 1e-14)
+  end the run at Q1 of gs_igen with 'timestep too small', and the KLU solver moved f by 0.3 %
+  through the same short half. Each of these was a scratch copy of the `osc` deck that `signoff
+  sim` wrote, run in ngspice.
+- **Fewer periods a run.** The second whole period after EN lies within 0.0002 % of the fourth at
+  every locked corner, and the first within 0.012 to 0.014 % of it (osc runs of each corner to
+  the fifth rise). The frequency benches therefore stop at the third CLK rise and take the
+  settled period from the last whole one. The mismatch samples of `untrim` and the drift runs,
+  which compare frequencies over temperature at one corner, stop at the second rise and use the
+  first period. The `trim` bench runs its three codes in one run and the `line` bench its three
+  supplies, each new code or supply set while a bank ramps and measured over the whole period
+  after the one it lands in: reach and line moved by under 0.01 % against separate runs (the
+  code-0 period by 0.008 %, every period at ff_hot within 1.2 ppm). The runt bench's base run
+  stops at the second rise, the late re-enable takes its times from the first period (58.87 and
+  71.84 us at ss_cold against 58.9 and 71.9 us), and `trimstep` runs three periods after the one
+  each step lands in. `signoff sim` of `osc` at tt then took 58 CPU-s against 85 s, `trim` 152 s
+  against 208 s, `line` at ff_hot 127 s against 167 s, `drift` at ss_cold 247 s against 593 s in
+  `runs/cost.md` of before, `reenable` 248 s against 360 s.
+
 ## Model
 
 - **A trim step shortens or lengthens only the half-period it lands in.** The plan expected the
