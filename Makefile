@@ -36,7 +36,7 @@ pending:
 # TC code sweep at typical with the drift bench, recorded in runs/tc_sweep.md; JOBS runs at a
 # time, 4 by default
 tc-sweep: $(GDS)
-	signoff sim $(CONFIG) drift --corner tt --at tc=0,1,2,3,4,5,6,7 -j $(or $(JOBS),4)
+	-signoff sim $(CONFIG) drift --corner tt --at tc=0,1,2,3,4,5,6,7 -j $(or $(JOBS),4)
 	tclsh runs/tc_sweep.tcl build/signoff/gumsleep.sim.drift/spec/drift > runs/tc_sweep.md
 
 # CPU time of every whole-circuit deck at each corner, with ngspice's statistics of the tt decks,
