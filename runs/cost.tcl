@@ -20,7 +20,7 @@ set root build/cost
 file delete -force $root
 file mkdir $root
 set commit [exec git rev-parse --short HEAD]
-if {[exec git status --porcelain --untracked-files=no] ne ""} { append commit " with local changes" }
+if {[exec git status --porcelain --untracked-files=no -- . :!runs/*.md] ne ""} { append commit " with local changes" }
 
 # ---- Runs ---------------------------------------------------------------------------------------
 
