@@ -228,17 +228,35 @@ schematic; the records in `runs/` name their own runs.
   moment (+0.041 %), so the clamp adds only +0.012 % net. A clamp release that does not follow VDD
   would therefore not help.
 - **The stopped-clock bench stopped in ngspice.** With the line changes in, CI's `stopped` runs
-  ended with 'timestep too small' at an npn13G2 of gs_igen (Q1, or at ff_hot a unit of Q2) at tt and
-  ff_hot, and at ss_cold the run ended 10 ns short of its measuring window. The stops came at the EN
-  fall and at the timer's power-down. Runs of `stopped`, one corner each, moved the stop but did not
-  clear it at both corners: step caps of 10, 15, 20 and 30 ns; EN fall edges of 0.2, 1 and 5 us;
-  `trtol=1 chgtol=1e-16`; the timer feedback above; and a second run from 0 in which the hold and
-  the EN fall are set before the transient starts, so that they get breakpoints (the altered edges
-  of the first version had none). That last one cleared ff_hot, but tt then stopped on the
-  breakpoint at the start of the EN fall, where nothing in gs_igen moves. Backward Euler
-  (`maxord=1`) on top of it ran every corner to the end, and the bench now uses both. The window now
-  ends 2 us before the run does. What in the VBIC model or the solver makes the order-2 step fail
-  there was not found.
+  ended with 'timestep too small' at the fall of EN and at the timer's power-down, naming an
+  npn13G2 of gs_igen. The first cure was a second run per bank, with the hold and the EN fall
+  placed before the transient, and backward Euler (`maxord=1`), at 15 to 17 min of CPU a corner.
+  The bench is now one run per bank. The hold starts at 42 us, 2.3 us after the first CLK rise at
+  ss_cold, and EN falls at 72 us. Both are edges of the PWL sources from the start, and each run
+  ends 100.5 us after EN falls. With the common options this still stopped at tt (bank B, at the
+  EN fall) and at ss_cold (both banks, at the timer's trip), and ran to the end at ff_hot. Nothing
+  in gs_igen moves at either time: in a run at ss_cold that saved every node, qa held 0.7238 V to
+  the last point while the detector output tob fell from 3.0 to 2.5 V in the last 100 ns. The
+  element ngspice names is only the last one that failed a convergence test, and a NaN solution
+  names none. With `selft=0` on the extracted npn instances, the same stops named nodes of
+  gs_iface and of the EN buffer (ckb, wait, xden.net1). With `set ngdebug`, two stops had a
+  Newton solution that was NaN at every node, and in a third the last iterate drew 1 kA from VDD.
+  Each stop spent 1000 to 1400 iterations on its last time point. The default pivtol, the KLU
+  solver, `chgtol=1e-14`, `chgtol=1e-16` and `selft=0` each moved the stops without clearing
+  them. The edges were also shifted by 1 us and by 2.3 us. Over the three timings the common
+  options stopped in 10 of 18 bank runs and `trtol=1` in none, and the figures moved by under
+  0.01 % with the shift. The bench keeps `trtol=1`, at 168 to 203 CPU-s a corner in `signoff sim`,
+  against 400 to 430 for backward Euler in the same deck and 863 to 1063 for the old two-pass
+  deck, and its figures lie within 0.17 % (stopped_ipd) and 0.04 % (pd_entry_t) of the old deck's
+  on the same circuit. What in ngspice keeps every retry from recovering after the first failed
+  step was not found. An `option` given after a `stop` does not take effect on `resume` in ngspice
+  45, so the tighter limit can't be confined to the window after EN falls.
+- **The extracted npn13G2 instances run with self-heating.** The schematic gives every npn13G2
+  `selft=0`, but the extracted instances carry only `nx=1`, so the kit card's default `selft=1`
+  applies, about 11 kK/W a unit. In a `stopped` run at ss_cold, Q1's thermal node reached 0.26 K
+  during start-up and held 1.2 mK while the clock ran. It is not the cause of the stopped-clock
+  bench's stops, but it is the cause of the model bench's singular power-on point at 85 C (see
+  Model). Putting `selft=0` back belongs in the layout or its extraction, not in a bench.
 - **Crossings of the ranges** (`runs/crossings.md`, `make crossings`, outside CI). Each block's
   shortest bench ran once at 17 crossings: slow MOS cold and fast MOS hot at 3.0 V, slow MOS with
   fast passives and the reverse, each MOS corner of the kit for the line bench and the up-shifters,
