@@ -266,13 +266,24 @@ schematic; the records in `runs/` name their own runs.
   every ramp start within 0.41 mV. `line_plan` is missed at tt, ss, ff and sf at 27 C, worst
   0.246 % with slow NMOS and fast PMOS (sf) in that record, which stays inside the locked line
   row's 0.3 %.
+- **Crossings again with the model and drift benches.** The review of the landed specification
+  found drift of 0.338 % with slow MOS, fast passives and 3.0 V, 1.65 times the worst locked
+  corner. `runs/crossings.md` now also runs the `model` and `drift` benches at every crossing of
+  MOS and passives corners, and at commit d0cefb7, with the comparator loads at 0.4/8 um, drift
+  lies between 0.040 and 0.071 % at every one of them (ss_bcs 0.060 %), cal between -0.195 and
+  -0.004 % and model agreement within 0.146 %. No crossing exceeds 0.25 %, so no split over
+  temperature was made. The crossings do not show what moved the old 0.338 %; the same runs before
+  the comparator change were not repeated. The line lies between 0.065 and 0.083 % at every MOS
+  corner of the kit at 27 C, and all 78 runs met their rows.
 - **TC code moved from 4 to 5 in the whole circuit, and back to 4.** The block bench of gs_igen,
   which follows I_ch / Vth alone, found code 4 best at every corner (0.006 % at tt). In the whole
   circuit on schematics the comparator and latch delay shortens as the temperature rises, which the
   ratio does not see, and the `drift` sweep at tt put code 5 best at 0.154 %, against 0.254 % for
   code 4. With gs_igen extracted, its MN1 and MN2 at 8 um and the RC Qd delay, the same sweep
   (`runs/tc_sweep.md`) puts code 4 best again at 0.154 %, against 0.255 % for code 5. The
-  benches' default is code 4.
+  benches' default is code 4. With the comparator loads at 0.4/8 um the sweep of commit f7bd8e9
+  still puts code 4 best, now at 0.054 % against 0.221 % for code 3 and 0.314 % for code 5. Code
+  0 did not run: ngspice stopped it with 'timestep too small' at Q1 0.32 us into the -40 C run.
 - **Simulation cost over its budget.** Every whole-circuit run now stops at the fifth CLK rise
   after EN (or at its own last edge) and saves only what it measures, but with the 20 ns step cap
   and the tolerances above one simulated period still costs 18 to 24 CPU-s in the frequency
