@@ -6,7 +6,7 @@ device currents saved, at 27 C (`runs/line_parts.toml`): typical, fast MOS with 
 of the locked ff_hot corner, and slow NMOS with fast PMOS (the kit's sf) with typical passives.
 Every block is its schematic, gs_igen included, so the figures differ a little from those of the
 line bench, which simulates gs_igen's extraction. Trim code 64 and TC code 4. The netlists are
-those of commit faa30bc with the working tree's spice/gs_comp.sp.
+those of commit d0cefb7.
 
 The last CLK period but one of each run is split, for each bank, into its ramp, the comparator
 and the swap. A ramp runs from its clamp letting go (the clamp gate at 10 % of VDD) to its
