@@ -237,3 +237,89 @@ Review of plan revision 2
        cores and the longest single run.
      - ``runs/cost.md`` with a -40 C run on the extracted gs_igen, and the CI wall time in the
        README.
+
+Review of the landed specification
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The ``model`` bench exited 1 with slow MOS, slow passives, 85 C and 3.0 V: its gs_igen
+       deck's power-on point printed "singular matrix", which gmin stepping mended, and the log
+       check took the warning for a failed run.
+     - high
+     - The gs_igen deck starts discharged with ``uic``, and the log check forgives a singular
+       matrix only when gmin or source stepping completes after it.
+     - ``tests/model.test`` (recovered, transient-op and failed logs); the ``model`` bench at
+       every crossing in ``runs/crossings.md``.
+   * - M2
+     - ``.ci/run`` needed 266 CPU-min in all, past what a 2-core machine finishes in CI's 120 min.
+     - high
+     - Runs cut to the periods their figures need, the trim and line benches in one run each,
+       the stopped-clock bench in one run per bank with gear in place of backward Euler. The 20
+       ns step cap stays, because larger caps let the comparator decide a step early.
+     - ``runs/cost.md`` and ``runs/ci_time.md``; the CI figures in the README.
+   * - M3
+     - Drift with slow MOS and fast passives at 3.0 V is 0.338 %, 1.65 times the worst locked
+       corner.
+     - medium
+     - The comparator loads at 0.4/8 um (found by the line split) brought drift at that crossing
+       to 0.060 % and at every crossing to 0.071 % at most, so no split over temperature was needed.
+     - ``drift`` at each crossing in ``runs/crossings.md`` (commit d0cefb7).
+   * - M4
+     - The line with slow NMOS and fast PMOS at 27 C is 0.246 %.
+     - medium
+     - See R4.4.
+     - ``line`` at each MOS corner of the kit in ``runs/crossings.md``.
+   * - M5
+     - Records in ``runs/`` described an older design.
+     - medium
+     - Every record renewed at the design it sits beside, naming its commit.
+     - The header of each record.
+   * - M6
+     - Half a trim step is +/-0.31 to +/-0.37 % after calibration.
+     - medium
+     - The fine-trim mode of revision 3.
+     - Not built yet; listed in ``signoff/pending``.
+   * - M7
+     - This table said the trim controller of DR6 was not built.
+     - low
+     - DR6 points to the logic bench cases.
+     - DR6 above.
+
+Review of plan revision 3
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4.4
+     - Cascodes on MN2 and MN3 alone cannot bring the line to 0.1 %, because MN3's offset divides
+       out and only the slope's excess over Vth moves the ramp.
+     - medium
+     - Split the line by cause first, then attack what does not cancel. The split found the
+       charge that gs_comp's input pair takes from the ramp to be the largest part, and preamp
+       loads at 0.4/8 um keep the pair saturated. NMOS cascodes on MN2 and MN3 were tried on a
+       copy of gs_igen's schematic and wait for it to be drawn again.
+     - ``runs/line_parts.md``; ``line`` and ``line_plan`` at every corner; ``line`` at each MOS
+       corner of the kit in ``runs/crossings.md``.
+   * - R4.5
+     - The transistor targets were finer than the benches resolve, and the CPU budget was already
+       spent.
+     - medium
+     - The budget is written in simulated periods, with the revision's new runs counted, and
+       ``runs/timestep.md`` halves both the step cap and reltol.
+     - ``runs/cost.md`` in periods and CPU; ``runs/timestep.md``.

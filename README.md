@@ -117,12 +117,12 @@ Records outside CI, each in `runs/` with its generator, all with gs_igen extract
 
 | record | what it shows |
 |---|---|
-| `runs/timestep.md` | 20 ns is the largest converged step cap (halving it moves f by under 0.02 %) at tt, ss_cold and ff at -40 C; recorded with TC code 5 before the line changes |
-| `runs/tc_sweep.md` | drift at tt against TC code: code 4 best at 0.154 %; recorded before the clamp and timer changes |
-| `runs/drift_mc.md` | drift at tt over 10 mismatch seeds: worst seed 2 at 0.273 %; recorded before the clamp and timer changes |
-| `runs/crossings.md` | 64 runs at 17 crossings of the ranges at commit 5afd4a2: all finished, every ramp start within 0.41 mV; line_plan missed at four MOS corners (pending) |
-| `runs/line_parts.md` | the period split into ramps, comparators and swaps at 3.0 and 3.6 V |
-| `runs/cost.md` | CPU of every whole-circuit bench at each corner before the `trimstep` and `model` benches and the timer change: 27.2 CPU-s a simulated period against the 7 CPU-s target, longest single run 1149 CPU-s (`stopped` at ss_cold); not run again since |
+| `runs/timestep.md` | 20 ns is the largest converged step cap (halving it moves f by at most 0.0041 %) at tt, ss_cold and ff at -40 C, and halving reltol moves f by at most 0.0008 %; design of d0cefb7 |
+| `runs/tc_sweep.md` | drift at tt against TC code: code 4 best at 0.054 %; code 0 stopped by ngspice at -40 C; design of d0cefb7 |
+| `runs/drift_mc.md` | drift at tt over 10 mismatch seeds: worst seed 1 at 0.275 %; design of d0cefb7 |
+| `runs/crossings.md` | 78 runs at 18 crossings of the ranges at commit d0cefb7, the `model` and `drift` benches at every crossing of MOS and passives: every row met, cal -0.195 to -0.004 %, agreement within 0.146 %, drift at most 0.071 %, line 0.065 to 0.083 % at each MOS corner of the kit |
+| `runs/line_parts.md` | the change of the period from 3.0 to 3.6 V split by cause at tt, ff and sf on the schematics, at d0cefb7 |
+| `runs/cost.md` | CPU, simulated periods and ngspice's statistics of every whole-circuit bench at each corner, and the CPU of a whole `.ci/run` from `runs/ci_time.md` |
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
 which CI prints.
@@ -154,10 +154,12 @@ datasheet's curves from the run folders of a whole `signoff run` (it needs gnupl
 not use).
 `make layout` draws gs_igen into `build/layout/gs_igen.gds`, and `make rules` runs the project's
 own LU.b and wide-metal spacing script on it. These targets renew the records in `runs/`, outside
-CI: `tc-sweep` (drift against TC code), `cost` (CPU of every whole-circuit bench at each corner,
-`JOBS=2` runs two at a time), `timestep` (f against the step cap), `drift-mc` (drift over 10
-mismatch seeds), `crossings` (each block's shortest bench at the crossings of the ranges) and
-`line-parts` (the period split into ramps, comparators and swaps at 3.0 and 3.6 V).
+CI: `tc-sweep` (drift against TC code), `cost` (CPU, periods and ngspice's statistics of every
+whole-circuit bench at each corner, `JOBS=2` runs two at a time), `ci-time` (wall time and CPU of a
+whole `.ci/run` in a clean clone of HEAD), `timestep` (f against the step cap and reltol),
+`drift-mc` (drift over 10 mismatch seeds), `crossings` (each block's shortest bench, and the model
+and drift benches, at the crossings of the ranges) and `line-parts` (the change of the period from
+3.0 to 3.6 V split by cause).
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with the stock flow in `$FLOW_HOME`,
@@ -171,7 +173,7 @@ failed is on the pending list.
 |---|---|
 | `spice/` | one hand-written subcircuit a file, and the top level `gumsleep.sp` |
 | `layout/` | `gs_igen.tcl`, the Magic script that draws gs_igen; `extblock.tcl`, which adds the kit's EXTBlock over the rppd units; `rules.tcl`, the LU.b and wide-metal spacing check; `picture.py`, which renders `doc/gs_igen_layout.png` (Python, because KLayout's renderer has no Tcl binding) |
-| `benches/` | ngspice decks, the shared pin fixture, `clockmeas.tcl`, which turns their waveforms into figures, and `loopcut.tcl`, the stab bench's loop cut |
+| `benches/` | ngspice decks, the shared pin fixture, `clockmeas.tcl`, which turns their waveforms into figures, and `loopcut.tcl`, the stab bench's loop cut; `line_parts.sp`, `line_comp.sp` and `line_igen.sp` serve the line split only |
 | `signoff/` | the configurations, the locked limits copies and `pending` |
 | `runs/` | recorded sweeps, costs and crossings, with their generators and their own configurations |
 | `model/` | `gumsleep.sv`, the real-number model; `bench.tcl` and `params.tcl`, the model bench that takes its parameters from block runs, calibrates it with gs_sar in Icarus and runs the transistors at the calibrated code |
