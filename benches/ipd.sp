@@ -2,35 +2,25 @@
 .include spice/gumsleep.sp
 .include benches/pins.inc
 
-Ven en_in 0 pwl(0 0 5u 0 5.001u {vddl})
+* EN falls at 80 us, after the second CLK rise at every locked corner (77.3 us at ss_cold), and
+* the run ends 140 us later; the last 20 us are averaged, at least 90 us after the entry at the
+* next CLK fall. The fall is an edge of the source from the start, so the simulator breaks at it.
+.param en_fall = 80u
+Ven en_in 0 pwl(0 0 5u 0 5.001u {vddl} {en_fall} {vddl} {en_fall + 20n} 0)
+
+* A tighter truncation error limit than the other benches. With the common options, and with the
+* EN fall altered into the running transient, the run stopped with 'timestep too small' at the
+* fall of EN at tt, as the stopped-clock bench does (doc/design-notes.md).
+.options trtol=1
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(en) v(clk) v(xdut.va) v(xdut.vb) i(vvdd) i(vvddl)
-let supply = @vvddl[pwl]
-let level = supply[3]
-let half = level / 2
 let cap = @vstepcap[dc]
-
-* Run to the second CLK rise, drop EN 1 us later and run 120 us more; the last 20 us are
-* averaged. The EN edge set mid-run gets no breakpoint of its own, so it is 20 ns long.
-stop when v(clk) gt $&half
-tran 50n 600u 0 $&cap
-delete all
-stop when v(clk) lt $&half
-resume
-delete all
-stop when v(clk) gt $&half
-resume
-delete all
-let off = time[length(time) - 1] + 1u
-let offb = off + 20n
-let stop = off + 120u
-alter @ven[pwl] = [ 0 0 5u 0 5.001u $&level $&off $&level $&offb 0 ]
-stop when time gt $&stop
-resume
-delete all
+let enable = @ven[pwl]
+let stop = enable[6] + 140u
+tran 50n $&stop 0 $&cap
 wrdata ipd.txt v(en) v(clk) v(xdut.va) v(xdut.vb) i(vvdd) i(vvddl)
 .endc
 .end

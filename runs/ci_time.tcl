@@ -20,9 +20,13 @@ set command [list env HOME=[file join $base home] CI=true /usr/bin/time -o $time
         bash .ci/run]
 set here [pwd]
 cd [file join $base clone]
-set failed [catch {exec {*}$command > $log 2>@1 < /dev/null} message]
+set failed [catch {exec {*}$command < /dev/null > $log 2>@1} message]
 cd $here
 
+if {![file exists $times]} {
+    puts stderr "ci_time: .ci/run did not start: $message"
+    exit 1
+}
 set channel [open $times]
 set text [read $channel]
 close $channel

@@ -184,8 +184,9 @@ foreach bench {osc stopped} {
     set sums {}
     foreach {key label} $names {
         set values [regexp -all -inline -line "^$label = (\[0-9.eE+-\]+)\\s*\$" $log]
-        if {[llength $values] != 2 * $count} {
-            lappend failures "$bench statistics: [expr {[llength $values] / 2}] values of '$label', not $count"
+        # a wrdata line inside a loop writes, and so reports, once a pass
+        if {[llength $values] < 2 * $count} {
+            lappend failures "$bench statistics: [expr {[llength $values] / 2}] values of '$label', fewer than $count"
             dict set sums $key 0.0
             continue
         }
@@ -270,7 +271,9 @@ if {[file exists runs/ci_time.md]} {
 
 if {[llength $missed]} {
     puts ""
-    puts "Rows these runs missed (the runs themselves finished and are timed above):"
+    puts "Rows these runs missed (the runs themselves finished and are timed above). `signoff sim` judges"
+    puts "each row of a bench at the corner it runs, so rows held to tt alone (osc_tt, iactive) show as"
+    puts "missed at the other corners:"
     puts ""
     foreach line $missed { puts "- $line" }
 }
