@@ -251,6 +251,13 @@ schematic; the records in `runs/` name their own runs.
   on the same circuit. What in ngspice keeps every retry from recovering after the first failed
   step was not found. An `option` given after a `stop` does not take effect on `resume` in ngspice
   45, so the tighter limit can't be confined to the window after EN falls.
+- **The power-down bench stopped at tt after the comparator change.** The `ipd` bench altered the
+  EN fall into the running transient 1 us after the second CLK rise, and with the new comparator
+  loads its run at tt stopped with 'timestep too small' at that fall (`runs/cost.md` of 74e0ab7).
+  `trtol=1` alone did not clear it. EN now falls at a fixed 80 us, after the second CLK rise at
+  every locked corner, as an edge of its source from the start, with `trtol=1` as in the
+  stopped-clock bench, and the run ends 140 us later. `signoff sim` of `ipd` gives 2.292 nA at
+  ff_hot (2.30 nA before), 0.045 nA at tt and 0.017 nA at ss_cold, at 111 to 121 CPU-s.
 - **The extracted npn13G2 instances run with self-heating.** The schematic gives every npn13G2
   `selft=0`, but the extracted instances carry only `nx=1`, so the kit card's default `selft=1`
   applies, about 11 kK/W a unit. In a `stopped` run at ss_cold, Q1's thermal node reached 0.26 K
