@@ -41,26 +41,26 @@ capacitance-only extraction; the other blocks are their schematics. The source c
 and "model" marks a figure of the real-number model, whose parameters the `model` bench takes from
 block runs at the same corner.
 
-The run is `.ci/run` in a fresh clone of commit a445d1e on this machine (8 cores, 35.6 min of
-wall time, with an empty HOME). Its `signoff run signoff/gumsleep.toml` ended SIGNOFF OPEN:
-everything that failed stands in `signoff/pending`. `signoff run signoff/gs_igen.toml` ended
-SIGNOFF PASS. The worst corner is named. TC code 4, trim code 64 unless calibrated.
+The run is `.ci/run` in a fresh clone of commit 3430919 on this machine (8 cores, 17.8 min of
+wall time and 119.8 CPU-min in all, every process counted, with an empty HOME; `runs/ci_time.md`).
+Its `signoff run signoff/gumsleep.toml` and `signoff run signoff/gs_igen.toml` both ended SIGNOFF
+PASS. The worst corner is named. TC code 4, trim code 64 unless calibrated.
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
-| osc_tt (f error, typical) | -3 to +3 % | -1.84 % | tt | gs_igen extracted |
-| osc (f error, every corner) | -25 to +25 % | -18.69 % to +20.73 % | ss_cold, ff_hot | gs_igen extracted |
-| trim (reach, least side) | at least 25 % | 27.24 % | ff_hot | gs_igen extracted |
-| drift, -40 to 85 C | at most 1.5 % | 0.204 % (0.146 tt, 0.068 ff_hot) | ss_cold | gs_igen extracted |
-| line, 3.0 to 3.6 V at 27 C | at most 0.3 % | 0.204 % (0.138 tt, 0.094 ss_cold) | ff_hot | gs_igen extracted |
+| osc_tt (f error, typical) | -3 to +3 % | -1.80 % | tt | gs_igen extracted |
+| osc (f error, every corner) | -25 to +25 % | -18.68 % to +20.98 % | ss_cold, ff_hot | gs_igen extracted |
+| trim (reach, least side) | at least 25 % | 27.29 % | ff_hot | gs_igen extracted |
+| drift, -40 to 85 C | at most 1.5 % | 0.098 % (0.054 tt, 0.040 ss_cold) | ff_hot | gs_igen extracted |
+| line, 3.0 to 3.6 V at 27 C | at most 0.3 % | 0.086 % (0.073 tt, 0.063 ss_cold) | ff_hot | gs_igen extracted |
 | wake | at most 150 us | 72.27 us | ss_cold | gs_igen extracted |
-| ipd, 85 C, ff, 3.6 V | at most 50 nA | 2.30 nA (VDD 2.05, VDDL 0.25) | ff_hot | gs_igen extracted |
+| ipd, 85 C, ff, 3.6 V | at most 50 nA | 2.29 nA (VDD 2.04, VDDL 0.25) | ff_hot | gs_igen extracted |
 | iactive | at most 10 uA | 4.45 uA | tt | gs_igen extracted |
-| untrim, 3 sigma of 30 seeds | -6 to +6 % | -3.81 % to -0.33 % | tt | gs_igen extracted |
-| cal (after calibration) | -0.5 to +0.5 % | -0.168 % (tt -0.073, ff_hot -0.134; codes 61, 33, 99) | ss_cold | model |
-| model_agree (model against transistors at the calibrated code) | at most 0.5 % | 0.118 % (ss_cold 0.112, ff_hot 0.060) | tt | model; gs_igen extracted |
-| drift_stretch | at most 0.75 % | 0.204 % | ss_cold | gs_igen extracted |
-| ipd_stretch | at most 10 nA | 2.30 nA | ff_hot | gs_igen extracted |
+| untrim, 3 sigma of 30 seeds | -6 to +6 % | -3.88 % to -0.23 % | tt | gs_igen extracted |
+| cal (after calibration) | -0.5 to +0.5 % | -0.156 % (tt -0.037, ff_hot +0.033) | ss_cold | model |
+| model_agree (model against transistors at the calibrated code) | at most 0.5 % | 0.122 % (ss_cold 0.116, ff_hot 0.064) | tt | model; gs_igen extracted |
+| drift_stretch | at most 0.75 % | 0.098 % | ff_hot | gs_igen extracted |
+| ipd_stretch | at most 10 nA | 2.29 nA | ff_hot | gs_igen extracted |
 | startup | at most 100 us | 7.02 us | ss_cold | gs_igen alone, extracted |
 | stab (loop margin) | at least 3 dB | 5.82 dB | ss_cold | gs_igen alone, extracted |
 | logic, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | | RTL and model |
@@ -70,25 +70,32 @@ The project's own rows, from the design review, in the same run:
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
-| stopped_ipd, stopped_clk (clock stopped, 100 us after EN fell) | at most 50 nA and 10 mV | 2.30 nA (0.056 tt, 0.032 ss_cold); CLK 0.0007 mV | ff_hot | gs_igen extracted |
+| stopped_ipd, stopped_clk (clock stopped, 100 us after EN fell) | at most 50 nA and 10 mV | 2.30 nA (0.055 tt, 0.032 ss_cold); CLK 0.0007 mV | ff_hot | gs_igen extracted |
 | pd_timeout (power-down after EN fell with the clock stopped, in T) | at most 1.5 | 1.17 (0.84 tt, 0.63 ff_hot) | ss_cold | gs_igen extracted |
 | trim_change (periods disturbed by a TRIM step 64 to 0 and back) | at most 2 | 1 | all | gs_igen extracted |
-| ramp_start | at most 0.5 mV | 0.344 mV | ff_hot | gs_igen extracted |
-| line_plan | at most 0.1 % | 0.204 % (0.138 tt, 0.094 ss_cold), pending | ff_hot | gs_igen extracted |
-| pd_entry_pulse (shortest CLK high pulse / T/2) | at least 0.4 | 0.9996 | ff_hot | gs_igen extracted |
+| ramp_start | at most 0.5 mV | 0.267 mV | ff_hot | gs_igen extracted |
+| line_plan | at most 0.1 % | 0.086 % (0.073 tt, 0.063 ss_cold) | ff_hot | gs_igen extracted |
+| pd_entry_pulse (shortest CLK high pulse / T/2) | at least 0.4 | 0.9995 | ff_hot | gs_igen extracted |
 | pd_entry_stops | 0 | 0 | all | gs_igen extracted |
 | pd_level | at most 10 mV | 0.0007 mV | ff_hot | gs_igen extracted |
-| ipd_vdd, ipd_vddl | at most 5 and 3 nA | 2.05 and 0.25 nA | ff_hot | gs_igen extracted |
+| ipd_vdd, ipd_vddl | at most 5 and 3 nA | 2.04 and 0.25 nA | ff_hot | gs_igen extracted |
 | reenable (1 us power-down) | at most 150 us | 58.9 us | ss_cold | gs_igen extracted |
-| reenable_late | at most 150 us | 71.9 us | ss_cold | gs_igen extracted |
-| comp_delay | at most 300 ns | 199.2 ns | ss_cold | schematic |
-| comp_delay_temp | at most 30 ns | 13.9 ns | ff_hot | schematic |
-| comp_delay_sigma (30 seeds) | at most 67 ns | 38.7 ns | tt | schematic |
+| reenable_late | at most 150 us | 71.8 us | ss_cold | gs_igen extracted |
+| comp_delay | at most 300 ns | 198.9 ns | ss_cold | schematic |
+| comp_delay_temp | at most 30 ns | 16.1 ns | ff_hot | schematic |
+| comp_delay_sigma (30 seeds) | at most 67 ns | 49.9 ns | tt | schematic |
 | npn_dvbe | at most 2 % | 1.51 % | ss_cold | kit devices |
 | npn_dvbe_dt | -2.0 to -1.2 mV/K | -1.44 to -1.48 mV/K | | kit devices |
 | npn_dvbe_mc (sigma/mean, 30 seeds) | at most 0.1 | 0.050 | tt | kit devices |
-| ramp_start_mc (30 seeds) | at most 0.5 mV | 0.191 mV | tt | gs_igen extracted |
+| ramp_start_mc (30 seeds) | at most 0.5 mV | 0.173 mV | tt | gs_igen extracted |
 | shift | 0 | 0 | all | schematic |
+
+The frequency benches stop once their figure is taken: `osc` at the third CLK rise after EN, with
+the settled period taken from the last whole one; the mismatch samples of `untrim` and each
+temperature of `drift` at the second rise, from the first period (0.012 to 0.014 % above the
+settled one, alike at each corner); `trim` and `line` run their three codes or supplies in one
+run each. The line with the comparator's preamp loads at 0.4/8 um is under the plan's 0.1 % at
+every corner, and `runs/line_parts.md` splits it by cause.
 
 `m=` copies of a kit device share one mismatch draw in these models, so the untrimmed spread
 overstates what the bank capacitors and the PTAT legs contribute. gs_igen is simulated from its
@@ -101,15 +108,16 @@ the whole oscillator runs on transistors at the calibrated code. The datasheet g
 parameters. A TRIM step while a bank ramps disturbs only the period it lands in (`trimstep`), and
 the model's charge sharing was fitted to that bench at tt.
 
-CI's wall time is over the 30 minutes planned. The three `stopped` runs, 15 to 17 min each, now
-start some 14 min into `signoff run` and still set its end, and the faults check (the model bench
-at three corners on the bent gs_cap, the logic bench and the comparator bench) adds 4 min after it.
+CI's wall time is within the 25 minutes of revision 3, but its 119.8 CPU-min are over the 90
+aimed at, and the whole-circuit benches take about 17 CPU-s a simulated period against 10
+(`runs/cost.md`); both stand in `signoff/pending`. The `stopped` bench now runs once per bank with
+gear and `trtol=1`, at about 3.5 min of CPU a corner against 15 to 17 before.
 
 Four planted faults were caught: `tests/faults/igen_kick_open.patch` (the start-up kick device's
 drain left unwired in the layout script) by `startup` in `signoff/gs_igen.toml`;
 `tests/faults/comp_inputs_swapped.patch` by `comp_delay`; `tests/faults/cap_unit_halved.patch`
 (bank A's code-64 capacitor with 32 units) by `model_agree`, at 2.63 % at tt, 5.68 % at ss_cold
-and 0.59 % at ff_hot; and `tests/faults/sar_counter_wraps.patch` (gs_sar's counter wraps instead of
+and 0.62 % at ff_hot; and `tests/faults/sar_counter_wraps.patch` (gs_sar's counter wraps instead of
 saturating) by `logic`, with 10 failures. gs_igen alone passes DRC, LVS and its extraction, and
 `make rules` finds no LU.b or wide-metal spacing violation on it.
 

@@ -9,7 +9,7 @@ A 7-bit capacitor trim centres the frequency. It is calibrated against the radio
 trim controller gs_sar, and the code is kept through sleep by gs_trim_hold.
 
 Every figure below names its source and the run that gave it. "CI" is the `signoff run` of
-`.ci/run` quoted in the README (commit a445d1e, in a fresh clone), with gs_igen simulated from
+`.ci/run` quoted in the README (commit 3430919, in a fresh clone), with gs_igen simulated from
 its extracted layout and the other blocks from their schematics. "Model" figures come from the
 real-number model, whose parameters the same run took from block simulations at each corner.
 
@@ -45,16 +45,16 @@ the source says otherwise. Where three values are given they are tt, ss_cold and
 
 | quantity | condition | value | limit |
 |---|---|---|---|
-| frequency, untrimmed (code 64) | tt | -1.84 % from 32.768 kHz | -3 to +3 % |
-| frequency, untrimmed (code 64) | ss_cold, ff_hot | -18.69 %, +20.73 % | -25 to +25 % |
-| untrimmed spread, mean +/- 3 sigma of 30 mismatch seeds | tt | -3.81 to -0.33 % | -6 to +6 % |
-| trim reach, code 0 and code 127 against code 64 | every corner | +62.0 % and -27.2 % at least | 25 % each way |
-| frequency after calibration (model) | tt, ss_cold, ff_hot | -0.073, -0.168, -0.134 % | -0.5 to +0.5 % |
-| drift, -40 to 85 C, from f at 27 C | tt, ss_cold, ff_hot | 0.146, 0.204, 0.068 % | 1.5 % |
-| line, VDD 3.0 to 3.6 V at 27 C | tt, ss_cold, ff_hot | 0.138, 0.094, 0.204 % | 0.3 % |
-| wake, EN to the first settled edge | tt, ss_cold, ff_hot | 56.0, 72.3, 42.9 us | 150 us |
+| frequency, untrimmed (code 64) | tt | -1.80 % from 32.768 kHz | -3 to +3 % |
+| frequency, untrimmed (code 64) | ss_cold, ff_hot | -18.68 %, +20.98 % | -25 to +25 % |
+| untrimmed spread, mean +/- 3 sigma of 30 mismatch seeds | tt | -3.88 to -0.23 % | -6 to +6 % |
+| trim reach, code 0 and code 127 against code 64 | every corner | +62.2 % and -27.3 % at least | 25 % each way |
+| frequency after calibration (model) | tt, ss_cold, ff_hot | -0.037, -0.156, +0.033 % | -0.5 to +0.5 % |
+| drift, -40 to 85 C, from f at 27 C | tt, ss_cold, ff_hot | 0.054, 0.040, 0.098 % | 1.5 % |
+| line, VDD 3.0 to 3.6 V at 27 C | tt, ss_cold, ff_hot | 0.073, 0.063, 0.086 % | 0.3 % |
+| wake, EN to the first settled edge | tt, ss_cold, ff_hot | 56.0, 72.3, 42.8 us | 150 us |
 | active current, VDD and VDDL | tt | 4.45 uA | 10 uA |
-| power-down current, VDD and VDDL | ff_hot | 2.30 nA (VDD 2.05, VDDL 0.25) | 50 nA |
+| power-down current, VDD and VDDL | ff_hot | 2.29 nA (VDD 2.04, VDDL 0.25) | 50 nA |
 | power-down with the clock stopped, after EN fell | tt, ss_cold, ff_hot | 0.84, 1.17, 0.63 T | 1.5 T |
 | bias start-up, worst of two supply ramps and an EN edge | ss_cold | 7.02 us | 100 us |
 | bias loop stability margin | ss_cold | 5.82 dB | 3 dB |
@@ -148,17 +148,17 @@ model's own error. Temperature and supply then move the frequency from its calib
 
 | source | before or after trim | size | from |
 |---|---|---|---|
-| process, supply and temperature corner | before | -18.69 to +20.73 % at code 64 | CI, `osc` |
-| mismatch, 3 sigma of 30 seeds | before | -3.81 to -0.33 % at tt, mean -2.07 % | CI, `untrim` |
+| process, supply and temperature corner | before | -18.68 to +20.98 % at code 64 | CI, `osc` |
+| mismatch, 3 sigma of 30 seeds | before | -3.88 to -0.23 % at tt, mean -2.06 % | CI, `untrim` |
 | trim step, half a code at the calibrated code | after | +/-0.31 % tt, +/-0.37 % ss_cold, +/-0.25 % ff_hot | model parameters of CI's `model` bench: Cu Vth / I_ch against T/2 |
 | count quantisation, one reference cycle at each end of 62,500 | after | +/-0.003 % | gs_sar's count |
-| calibration result, the model at the stored code | after | -0.073, -0.168, -0.134 % | CI, `model` (cal) |
-| model against transistors at the calibrated code | after | 0.118, 0.112, 0.060 % | CI, `model` (model_agree) |
-| temperature, -40 to 85 C | after | 0.146, 0.204, 0.068 % | CI, `drift` |
-| temperature over mismatch, 10 seeds at tt | after | 0.273 % worst | `runs/drift_mc.md` |
-| supply, VDD 3.0 to 3.6 V at 27 C | after | 0.138, 0.094, 0.204 % | CI, `line` |
+| calibration result, the model at the stored code | after | -0.037, -0.156, +0.033 % | CI, `model` (cal) |
+| model against transistors at the calibrated code | after | 0.122, 0.116, 0.064 % | CI, `model` (model_agree) |
+| temperature, -40 to 85 C | after | 0.054, 0.040, 0.098 % | CI, `drift` |
+| temperature over mismatch, 10 seeds at tt | after | 0.275 % worst | `runs/drift_mc.md` |
+| supply, VDD 3.0 to 3.6 V at 27 C | after | 0.073, 0.063, 0.086 % | CI, `line` |
 
-So a part calibrated at one corner stays within about 0.17 + 0.12 + 0.20 + 0.20 = 0.7 % of
+So a part calibrated at one corner stays within about 0.16 + 0.12 + 0.10 + 0.09 = 0.5 % of
 32.768 kHz over temperature and supply at that corner, against the specification's 1.5 %. During a
 calibration, one CLK period after each TRIM change differs from both codes' periods (by up to
 22 % for a step of 64 codes, in the `trimstep` bench), and gs_sar discards two.
@@ -185,14 +185,14 @@ The parameters that CI's `model` bench took at each corner, and what it found th
 
 | corner | C0 | Cu | Vth | I_ch | t_d | calibrated code | cal | model_agree |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7.281 pF | 72.03 fF | 0.4657 V | 0.3602 uA | 174.5 ns | 61 | -0.073 % | 0.118 % |
-| ss_cold | 7.983 pF | 79.18 fF | 0.5339 V | 0.3754 uA | 211.8 ns | 33 | -0.168 % | 0.112 % |
-| ff_hot | 6.595 pF | 64.88 fF | 0.4062 V | 0.3493 uA | 140.6 ns | 99 | -0.134 % | 0.060 % |
+| tt | 7.278 pF | 72.04 fF | 0.4657 V | 0.3602 uA | 171.5 ns | 61 | -0.037 % | 0.122 % |
+| ss_cold | 7.981 pF | 79.21 fF | 0.5339 V | 0.3754 uA | 211.9 ns | 33 | -0.156 % | 0.116 % |
+| ff_hot | 6.579 pF | 64.89 fF | 0.4062 V | 0.3493 uA | 133.5 ns | 99 | +0.033 % | 0.064 % |
 
-The whole oscillator on transistors at the calibrated code ran at 32.783, 32.750 and 32.744 kHz.
+The whole oscillator on transistors at the calibrated code ran at 32.796, 32.755 and 32.800 kHz.
 The planted fault `tests/faults/cap_unit_halved.patch` (bank A's code-64 capacitor with 32 units)
 bends the capacitance against the code, and in CI's faults check the model then missed the
-transistors by 2.63 % at tt, 5.68 % at ss_cold and 0.59 % at ff_hot.
+transistors by 2.63 % at tt, 5.68 % at ss_cold and 0.62 % at ff_hot.
 
 ## Device model limits
 
