@@ -348,6 +348,13 @@ schematic; the records in `runs/` name their own runs.
   against 208 s, `line` at ff_hot 127 s against 167 s, `drift` at ss_cold 247 s against 593 s in
   `runs/cost.md` of before, `reenable` 248 s against 360 s.
 
+- **CI within 25 minutes, over 90 CPU-min.** With the shorter runs, the one-pass `trim` and
+  `line` benches and the stopped-clock bench in one run per bank, `.ci/run` of 3430919 took 17.8
+  min on 8 cores and 119.8 CPU-min in all (`runs/ci_time.md`), against 35.6 min and 266 CPU-min
+  at 4c359e1. The 90 CPU-min of revision 3 are still missed, and so is the 10 CPU-s a simulated
+  period (`runs/cost.md`), because a run's power-on, EN edge and swaps cost the same however few
+  periods it holds. Both stand in `signoff/pending` with the attempts above.
+
 ## Model
 
 - **A trim step shortens or lengthens only the half-period it lands in.** The plan expected the
