@@ -111,7 +111,7 @@ the model's charge sharing was fitted to that bench at tt.
 CI's wall time is within the 25 minutes of revision 3, but its 119.8 CPU-min are over the 90
 aimed at, and the whole-circuit benches take about 17 CPU-s a simulated period against 10
 (`runs/cost.md`); both stand in `signoff/pending`. The `stopped` bench now runs once per bank with
-gear and `trtol=1`, at about 3.5 min of CPU a corner against 15 to 17 before.
+gear and `trtol=1`, at 166 to 172 CPU-s a corner in `runs/cost.md` against 15 to 17 min before.
 
 Four planted faults were caught: `tests/faults/igen_kick_open.patch` (the start-up kick device's
 drain left unwired in the layout script) by `startup` in `signoff/gs_igen.toml`;
@@ -121,7 +121,7 @@ and 0.62 % at ff_hot; and `tests/faults/sar_counter_wraps.patch` (gs_sar's count
 saturating) by `logic`, with 10 failures. gs_igen alone passes DRC, LVS and its extraction, and
 `make rules` finds no LU.b or wide-metal spacing violation on it.
 
-Records outside CI, each in `runs/` with its generator, all with gs_igen extracted:
+Records outside CI, each in `runs/` with its generator, with gs_igen extracted unless the row says otherwise:
 
 | record | what it shows |
 |---|---|
