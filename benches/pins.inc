@@ -10,8 +10,32 @@ Vdrive vdrive 0 pwl(0 0 1u {vddl})
 Vload vload 0 pwl(0 0 1u {vddl})
 
 * Step cap of the benches' transients, read back by their control blocks (runs/timestep.md)
-.param stepcap = 20n
+.param stepcap = 50n
 Vstepcap stepcap 0 {stepcap}
+
+* Decision probes. Each comparator's preamp difference, second stage and starved stage are
+* copied by a VCCS into 100 ohm || 10 pF (1 ns), so that ngspice's truncation-error control
+* resolves the decision: the nodes' own charges of a few fF sit near chgtol, and with
+* large steps the decision then came one step early. A VCCS stamps only its own node's row,
+* so the circuit's equations and solution are unchanged; only the step sizes follow the probes.
+Gprobe_da 0 probe_da xdut.xcompa.d1 xdut.xcompa.d2 10m
+Rprobe_da probe_da 0 100
+Cprobe_da probe_da 0 10p
+Gprobe_o2a 0 probe_o2a xdut.xcompa.o2 0 10m
+Rprobe_o2a probe_o2a 0 100
+Cprobe_o2a probe_o2a 0 10p
+Gprobe_o3a 0 probe_o3a xdut.xcompa.o3 0 10m
+Rprobe_o3a probe_o3a 0 100
+Cprobe_o3a probe_o3a 0 10p
+Gprobe_db 0 probe_db xdut.xcompb.d1 xdut.xcompb.d2 10m
+Rprobe_db probe_db 0 100
+Cprobe_db probe_db 0 10p
+Gprobe_o2b 0 probe_o2b xdut.xcompb.o2 0 10m
+Rprobe_o2b probe_o2b 0 100
+Cprobe_o2b probe_o2b 0 10p
+Gprobe_o3b 0 probe_o3b xdut.xcompb.o3 0 10m
+Rprobe_o3b probe_o3b 0 100
+Cprobe_o3b probe_o3b 0 10p
 
 * TC code chosen at typical (runs/tc_sweep.md), trim code 64 untrimmed
 .param tc = 4

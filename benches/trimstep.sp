@@ -30,7 +30,7 @@ delete all
 let now = time[length(time) - 1]
 
 * Step every bit to the other code at 70 % of the high half that starts now. The static sources
-* of pins.inc become PWL here, and each input ramps over 100 ns (five steps of the 20 ns cap)
+* of pins.inc become PWL here, and each input ramps over 100 ns (two steps of the 50 ns cap)
 * because an edge altered into a running transient gets no breakpoint. The kit buffers make the
 * pin edges.
 let down = now + 0.35 * (now - first)
