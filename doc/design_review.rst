@@ -263,8 +263,10 @@ Review of the landed specification
      - ``.ci/run`` needed 266 CPU-min in all, past what a 2-core machine finishes in CI's 120 min.
      - high
      - Runs cut to the periods their figures need, the trim and line benches in one run each,
-       the stopped-clock bench in one run per bank with gear in place of backward Euler. The 20
-       ns step cap stays, because larger caps let the comparator decide a step early.
+       the stopped-clock bench in one run per bank with gear in place of backward Euler.
+       Decision probes in ``benches/pins.inc`` give both comparators' internal nodes to the
+       truncation-error control, so the step cap went from 20 to 50 ns; larger caps let Q1 of
+       the extracted gs_igen stop ngspice at -40 C and in the stopped-clock bench.
      - ``runs/cost.md`` and ``runs/ci_time.md``; the CI figures in the README.
    * - M3
      - Drift with slow MOS and fast passives at 3.0 V is 0.338 %, 1.65 times the worst locked

@@ -355,6 +355,48 @@ schematic; the records in `runs/` name their own runs.
   period (`runs/cost.md`), because a run's power-on, EN edge and swaps cost the same however few
   periods it holds. Both stand in `signoff/pending` with the attempts above.
 
+- **Decision probes in place of the 20 ns cap (fourth attempt at the CPU a period).** The cap
+  was there for the comparators. Their internal nodes hold a few fF, so the charge they move lies
+  near chgtol (1e-15 C) and the truncation-error control passes over them; with larger steps the
+  decision then came a step early. `benches/pins.inc` now copies each comparator's preamp
+  difference (d1 - d2), second stage (o2) and starved stage (o3) through a 10 mS VCCS into
+  100 ohm in parallel with 10 pF (1 ns). The probe's charge, 10 pF times the node voltage, lies far
+  above chgtol, so the truncation-error control follows these nodes at reltol and cuts the step
+  only while a decision is on its way. A VCCS stamps only the row of its own output node, so no
+  current is taken from the comparator and the circuit's equations are unchanged. A B-source
+  voltage copy into 100 pF stopped at its own branch at the EN edge, so the probes are VCCSs.
+  Scratch copies of the `osc` deck at tt that `signoff sim` wrote, run alone in ngspice: f error
+  -1.8064 % with probes at caps of 50 ns to 1 us, -1.8068 % with probes at 10 ns, -1.8070 % with
+  probes and reltol halved, against -1.8033 % with the old 20 ns cap without probes and -1.8060 %
+  at 10 ns in `runs/timestep.md` of d0cefb7; the probes take away most of the cap's own error.
+  Newton iterations of that deck: 25,820 without probes at 20 ns, 21,737 with probes at 50 ns,
+  20,409 at 100 ns and 18,850 at 1 us. Between swaps a ramp then costs about 14 iterations a
+  microsecond; the power-on costs about 3,400 iterations, the EN edge 4,100, each swap with a CLK
+  edge 2,300 to 2,500 and the first decision after EN, which moves no CLK edge, 900.
+- **The cap stays at 50 ns because Q1 stops larger ones.** Nine `osc` runs at each cap (tt, ss_cold
+  and ff_hot at -40, 27 and 85 C, `signoff sim` with the probes): at 1 us the tt run at -40 C
+  stopped 16.6 us in with 'timestep too small' at Q1 of the extracted gs_igen, after ngspice printed
+  'The temperature limiting function received NaN'; at 200 ns the ss_cold run at -40 C stopped at
+  Q1 20.9 us in; at 50 ns all nine ran, and each figure lay within 0.001 % of the 1 us value where
+  both ran. With a 100 ns cap the `stopped` bench stopped after the fall of EN at all three
+  locked corners, with `trtol=1` at ss_cold as well (at Q1, or at ckb and cki of gs_iface), and at
+  50 ns it ran at all three. With `selft=0` written into a copy of the extracted netlist the ss_cold
+  run at 200 ns ran to the end, so the stop comes through the npn's self-heating node, which the
+  extraction switches on (see the entry above on self-heating); probes on qa and qb did not clear
+  the tt stop at 1 us. Supply ramps of 0.2 and 3 us did not lower the power-on's 3,400 iterations,
+  and a ramp from 0.1 V left a different power-down state (f moved by 0.011 %), so the 1 us ramp
+  from 0 V stays.
+- **What the probes gave.** `runs/cost.md` of 7b950af: every whole-circuit bench ran at every
+  locked corner, and every figure matched the README's (CI of 3430919) to its printed digits,
+  except model_agree at tt (0.119 % against 0.122 %), drift at ff_hot (0.097 % against 0.098 %)
+  and ramp_start_mc (0.174 mV against 0.173 mV); f at tt moved by 0.003 %. The tt decks took 21,737
+  (`osc`) and 96,547 (`stopped`) Newton iterations, against 25,820 and 121,979 at 850a76d, 16 and
+  21 % fewer. The record's CPU, 183.4 min over the whole-circuit benches, is not comparable with
+  the 99.9 min of 850a76d: on the machine of this record the unchanged `osc` deck of 850a76d
+  takes 95 s of analysis against 50 s there. The share of the power-on, the EN edge and the CLK
+  swaps in a run is set by the circuit and not by the step control, so the CPU a period stays over
+  10 s and stands in `signoff/pending`.
+
 ## Model
 
 - **A trim step shortens or lengthens only the half-period it lands in.** The plan expected the
