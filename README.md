@@ -41,25 +41,27 @@ capacitance-only extraction; the other blocks are their schematics. The source c
 and "model" marks a figure of the real-number model, whose parameters the `model` bench takes from
 block runs at the same corner.
 
-The run is `.ci/run` in a fresh clone of commit 3430919 on this machine (8 cores, 17.8 min of
-wall time and 119.8 CPU-min in all, every process counted, with an empty HOME; `runs/ci_time.md`).
+The run is `.ci/run` in a fresh clone of commit a944cdc on this machine (8 cores, 34.1 min of
+wall time and 238.8 CPU-min in all, every process counted, with an empty HOME; `runs/ci_time.md`).
+This machine runs the same ngspice deck in about 1.9 times the CPU of the machine on which CI of
+3430919 took 17.8 min and 119.8 CPU-min (`doc/design-notes.md`).
 Its `signoff run signoff/gumsleep.toml` and `signoff run signoff/gs_igen.toml` both ended SIGNOFF
 PASS. The worst corner is named. TC code 4, trim code 64 unless calibrated.
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
 | osc_tt (f error, typical) | -3 to +3 % | -1.80 % | tt | gs_igen extracted |
-| osc (f error, every corner) | -25 to +25 % | -18.68 % to +20.98 % | ss_cold, ff_hot | gs_igen extracted |
-| trim (reach, least side) | at least 25 % | 27.29 % | ff_hot | gs_igen extracted |
-| drift, -40 to 85 C | at most 1.5 % | 0.098 % (0.054 tt, 0.040 ss_cold) | ff_hot | gs_igen extracted |
+| osc (f error, every corner) | -25 to +25 % | -18.68 % to +20.97 % | ss_cold, ff_hot | gs_igen extracted |
+| trim (reach, least side) | at least 25 % | 27.28 % | ff_hot | gs_igen extracted |
+| drift, -40 to 85 C | at most 1.5 % | 0.097 % (0.054 tt, 0.040 ss_cold) | ff_hot | gs_igen extracted |
 | line, 3.0 to 3.6 V at 27 C | at most 0.3 % | 0.086 % (0.073 tt, 0.063 ss_cold) | ff_hot | gs_igen extracted |
 | wake | at most 150 us | 72.27 us | ss_cold | gs_igen extracted |
 | ipd, 85 C, ff, 3.6 V | at most 50 nA | 2.29 nA (VDD 2.04, VDDL 0.25) | ff_hot | gs_igen extracted |
 | iactive | at most 10 uA | 4.45 uA | tt | gs_igen extracted |
 | untrim, 3 sigma of 30 seeds | -6 to +6 % | -3.88 % to -0.23 % | tt | gs_igen extracted |
 | cal (after calibration) | -0.5 to +0.5 % | -0.156 % (tt -0.037, ff_hot +0.033) | ss_cold | model |
-| model_agree (model against transistors at the calibrated code) | at most 0.5 % | 0.122 % (ss_cold 0.116, ff_hot 0.064) | tt | model; gs_igen extracted |
-| drift_stretch | at most 0.75 % | 0.098 % | ff_hot | gs_igen extracted |
+| model_agree (model against transistors at the calibrated code) | at most 0.5 % | 0.119 % (ss_cold 0.113, ff_hot 0.060) | tt | model; gs_igen extracted |
+| drift_stretch | at most 0.75 % | 0.097 % | ff_hot | gs_igen extracted |
 | ipd_stretch | at most 10 nA | 2.29 nA | ff_hot | gs_igen extracted |
 | startup | at most 100 us | 7.02 us | ss_cold | gs_igen alone, extracted |
 | stab (loop margin) | at least 3 dB | 5.82 dB | ss_cold | gs_igen alone, extracted |
@@ -70,7 +72,7 @@ The project's own rows, from the design review, in the same run:
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
-| stopped_ipd, stopped_clk (clock stopped, 100 us after EN fell) | at most 50 nA and 10 mV | 2.30 nA (0.055 tt, 0.032 ss_cold); CLK 0.0007 mV | ff_hot | gs_igen extracted |
+| stopped_ipd, stopped_clk (clock stopped, 100 us after EN fell) | at most 50 nA and 10 mV | 2.30 nA (0.055 tt, 0.031 ss_cold); CLK 0.0007 mV | ff_hot | gs_igen extracted |
 | pd_timeout (power-down after EN fell with the clock stopped, in T) | at most 1.5 | 1.17 (0.84 tt, 0.63 ff_hot) | ss_cold | gs_igen extracted |
 | trim_change (periods disturbed by a TRIM step 64 to 0 and back) | at most 2 | 1 | all | gs_igen extracted |
 | ramp_start | at most 0.5 mV | 0.267 mV | ff_hot | gs_igen extracted |
@@ -87,7 +89,7 @@ The project's own rows, from the design review, in the same run:
 | npn_dvbe | at most 2 % | 1.51 % | ss_cold | kit devices |
 | npn_dvbe_dt | -2.0 to -1.2 mV/K | -1.44 to -1.48 mV/K | | kit devices |
 | npn_dvbe_mc (sigma/mean, 30 seeds) | at most 0.1 | 0.050 | tt | kit devices |
-| ramp_start_mc (30 seeds) | at most 0.5 mV | 0.173 mV | tt | gs_igen extracted |
+| ramp_start_mc (30 seeds) | at most 0.5 mV | 0.174 mV | tt | gs_igen extracted |
 | shift | 0 | 0 | all | schematic |
 
 The frequency benches stop once their figure is taken: `osc` at the third CLK rise after EN, with
@@ -108,16 +110,19 @@ the whole oscillator runs on transistors at the calibrated code. The datasheet g
 parameters. A TRIM step while a bank ramps disturbs only the period it lands in (`trimstep`), and
 the model's charge sharing was fitted to that bench at tt.
 
-CI's wall time is within the 25 minutes of revision 3, but its 119.8 CPU-min are over the 90
-aimed at, and the whole-circuit benches take about 17 CPU-s a simulated period against 10
-(`runs/cost.md`); both stand in `signoff/pending`. The `stopped` bench now runs once per bank with
-gear and `trtol=1`, at 166 to 172 CPU-s a corner in `runs/cost.md` against 15 to 17 min before.
+On this machine CI's 34.1 min and 238.8 CPU-min are over the 25 min and 90 CPU-min of revision 3,
+and the whole-circuit benches take 15 to 69 CPU-s a simulated period, 31 over all of them, against
+10 (`runs/cost.md` of 7b950af); both stand in `signoff/pending`. Decision probes in
+`benches/pins.inc` copy each comparator's internal nodes into the truncation-error control, so the
+step cap went from 20 to 50 ns and the `osc` and `stopped` decks at tt take 16 and 21 % fewer
+Newton iterations; the power-on, the EN edge and the CLK swaps of every run set most of the rest.
+The `stopped` bench runs once per bank with gear and `trtol=1`.
 
 Four planted faults were caught: `tests/faults/igen_kick_open.patch` (the start-up kick device's
 drain left unwired in the layout script) by `startup` in `signoff/gs_igen.toml`;
 `tests/faults/comp_inputs_swapped.patch` by `comp_delay`; `tests/faults/cap_unit_halved.patch`
 (bank A's code-64 capacitor with 32 units) by `model_agree`, at 2.63 % at tt, 5.68 % at ss_cold
-and 0.62 % at ff_hot; and `tests/faults/sar_counter_wraps.patch` (gs_sar's counter wraps instead of
+and 0.63 % at ff_hot; and `tests/faults/sar_counter_wraps.patch` (gs_sar's counter wraps instead of
 saturating) by `logic`, with 10 failures. gs_igen alone passes DRC, LVS and its extraction, and
 `make rules` finds no LU.b or wide-metal spacing violation on it.
 
@@ -125,7 +130,7 @@ Records outside CI, each in `runs/` with its generator, with gs_igen extracted u
 
 | record | what it shows |
 |---|---|
-| `runs/timestep.md` | 20 ns is the largest converged step cap (halving it moves f by at most 0.0041 %) at tt, ss_cold and ff at -40 C, and halving reltol moves f by at most 0.0008 %; design of d0cefb7 |
+| `runs/timestep.md` | with the decision probes, 100 ns is the largest converged step cap (halving 50 or 100 ns moves f by at most 0.0012 %) at tt, ss_cold and ff at -40 C, ngspice stops ss_cold at 200 ns at Q1, and halving reltol at the benches' 50 ns moves f by at most 0.0012 %; commit 8d7c367 |
 | `runs/tc_sweep.md` | drift at tt against TC code: code 4 best at 0.054 %; code 0 stopped by ngspice at -40 C; design of d0cefb7 |
 | `runs/drift_mc.md` | drift at tt over 10 mismatch seeds: worst seed 1 at 0.275 %; design of d0cefb7 |
 | `runs/crossings.md` | 78 runs at 18 crossings of the ranges at commit d0cefb7, the `model` and `drift` benches at every crossing of MOS and passives: every row met, cal -0.195 to -0.004 %, agreement within 0.146 %, drift at most 0.071 %, line 0.065 to 0.083 % at each MOS corner of the kit |

@@ -9,7 +9,7 @@ A 7-bit capacitor trim centres the frequency. It is calibrated against the radio
 trim controller gs_sar, and the code is kept through sleep by gs_trim_hold.
 
 Every figure below names its source and the run that gave it. "CI" is the `signoff run` of
-`.ci/run` quoted in the README (commit 3430919, in a fresh clone), with gs_igen simulated from
+`.ci/run` quoted in the README (commit a944cdc, in a fresh clone), with gs_igen simulated from
 its extracted layout and the other blocks from their schematics. "Model" figures come from the
 real-number model, whose parameters the same run took from block simulations at each corner.
 
@@ -46,11 +46,11 @@ the source says otherwise. Where three values are given they are tt, ss_cold and
 | quantity | condition | value | limit |
 |---|---|---|---|
 | frequency, untrimmed (code 64) | tt | -1.80 % from 32.768 kHz | -3 to +3 % |
-| frequency, untrimmed (code 64) | ss_cold, ff_hot | -18.68 %, +20.98 % | -25 to +25 % |
+| frequency, untrimmed (code 64) | ss_cold, ff_hot | -18.68 %, +20.97 % | -25 to +25 % |
 | untrimmed spread, mean +/- 3 sigma of 30 mismatch seeds | tt | -3.88 to -0.23 % | -6 to +6 % |
 | trim reach, code 0 and code 127 against code 64 | every corner | +62.2 % and -27.3 % at least | 25 % each way |
 | frequency after calibration (model) | tt, ss_cold, ff_hot | -0.037, -0.156, +0.033 % | -0.5 to +0.5 % |
-| drift, -40 to 85 C, from f at 27 C | tt, ss_cold, ff_hot | 0.054, 0.040, 0.098 % | 1.5 % |
+| drift, -40 to 85 C, from f at 27 C | tt, ss_cold, ff_hot | 0.054, 0.040, 0.097 % | 1.5 % |
 | line, VDD 3.0 to 3.6 V at 27 C | tt, ss_cold, ff_hot | 0.073, 0.063, 0.086 % | 0.3 % |
 | wake, EN to the first settled edge | tt, ss_cold, ff_hot | 56.0, 72.3, 42.8 us | 150 us |
 | active current, VDD and VDDL | tt | 4.45 uA | 10 uA |
@@ -80,7 +80,7 @@ turns the bias off, discharges both banks, resets the latch and holds CLK low. T
 half a period with the bias still on. If the clock has stopped, a timer in gs_iface enters
 power-down by itself once ck_hv has had no edge for 0.6 to 1.2 T. In the `stopped` bench, with one
 bank held at 0 V from outside, power-down came 0.84 T after EN fell at tt, 1.17 T at ss_cold and
-0.63 T at ff_hot (CI). The timer draws no crowbar: while it waits, the supply current peaks at 4.38
+0.63 T at ff_hot (CI). The timer draws no crowbar: while it waits, the supply current peaks at 4.37
 uA at tt, below the 4.45 uA of the running clock. A low pulse on EN restarts the bias-good delay
 from zero.
 
@@ -148,13 +148,13 @@ model's own error. Temperature and supply then move the frequency from its calib
 
 | source | before or after trim | size | from |
 |---|---|---|---|
-| process, supply and temperature corner | before | -18.68 to +20.98 % at code 64 | CI, `osc` |
+| process, supply and temperature corner | before | -18.68 to +20.97 % at code 64 | CI, `osc` |
 | mismatch, 3 sigma of 30 seeds | before | -3.88 to -0.23 % at tt, mean -2.06 % | CI, `untrim` |
 | trim step, half a code at the calibrated code | after | +/-0.31 % tt, +/-0.37 % ss_cold, +/-0.25 % ff_hot | model parameters of CI's `model` bench: Cu Vth / I_ch against T/2 |
 | count quantisation, one reference cycle at each end of 62,500 | after | +/-0.003 % | gs_sar's count |
 | calibration result, the model at the stored code | after | -0.037, -0.156, +0.033 % | CI, `model` (cal) |
-| model against transistors at the calibrated code | after | 0.122, 0.116, 0.064 % | CI, `model` (model_agree) |
-| temperature, -40 to 85 C | after | 0.054, 0.040, 0.098 % | CI, `drift` |
+| model against transistors at the calibrated code | after | 0.119, 0.113, 0.060 % | CI, `model` (model_agree) |
+| temperature, -40 to 85 C | after | 0.054, 0.040, 0.097 % | CI, `drift` |
 | temperature over mismatch, 10 seeds at tt | after | 0.275 % worst | `runs/drift_mc.md` |
 | supply, VDD 3.0 to 3.6 V at 27 C | after | 0.073, 0.063, 0.086 % | CI, `line` |
 
@@ -185,14 +185,14 @@ The parameters that CI's `model` bench took at each corner, and what it found th
 
 | corner | C0 | Cu | Vth | I_ch | t_d | calibrated code | cal | model_agree |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7.278 pF | 72.04 fF | 0.4657 V | 0.3602 uA | 171.5 ns | 61 | -0.037 % | 0.122 % |
-| ss_cold | 7.981 pF | 79.21 fF | 0.5339 V | 0.3754 uA | 211.9 ns | 33 | -0.156 % | 0.116 % |
-| ff_hot | 6.579 pF | 64.89 fF | 0.4062 V | 0.3493 uA | 133.5 ns | 99 | +0.033 % | 0.064 % |
+| tt | 7.278 pF | 72.04 fF | 0.4657 V | 0.3602 uA | 171.5 ns | 61 | -0.037 % | 0.119 % |
+| ss_cold | 7.981 pF | 79.21 fF | 0.5339 V | 0.3754 uA | 211.9 ns | 33 | -0.156 % | 0.113 % |
+| ff_hot | 6.579 pF | 64.89 fF | 0.4062 V | 0.3493 uA | 133.5 ns | 99 | +0.033 % | 0.060 % |
 
-The whole oscillator on transistors at the calibrated code ran at 32.796, 32.755 and 32.800 kHz.
+The whole oscillator on transistors at the calibrated code ran at 32.795, 32.754 and 32.799 kHz.
 The planted fault `tests/faults/cap_unit_halved.patch` (bank A's code-64 capacitor with 32 units)
 bends the capacitance against the code, and in CI's faults check the model then missed the
-transistors by 2.63 % at tt, 5.68 % at ss_cold and 0.62 % at ff_hot.
+transistors by 2.63 % at tt, 5.68 % at ss_cold and 0.63 % at ff_hot.
 
 ## Device model limits
 

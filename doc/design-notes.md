@@ -397,6 +397,13 @@ schematic; the records in `runs/` name their own runs.
   swaps in a run is set by the circuit and not by the step control, so the CPU a period stays over
   10 s and stands in `signoff/pending`.
 
+- **CI of a944cdc.** `.ci/run` in a clean clone took 34.1 min on 8 cores and 238.8 CPU-min
+  (`runs/ci_time.md`), both signoff configurations SIGNOFF PASS and the three faults of
+  `signoff/gumsleep.toml` caught. It ran on a machine where the unchanged `osc` deck takes 1.9
+  times the CPU it took where CI of 3430919 ran (17.8 min, 119.8 CPU-min), so the two records do not
+  compare; on this machine both the 25 min and the 90 CPU-min of revision 3 are missed, and a
+  2-core machine of this speed would need about two hours, at CI's limit.
+
 ## Model
 
 - **A trim step shortens or lengthens only the half-period it lands in.** The plan expected the
