@@ -373,19 +373,21 @@ schematic; the records in `runs/` name their own runs.
   20,409 at 100 ns and 18,850 at 1 us. Between swaps a ramp then costs about 14 iterations a
   microsecond; the power-on costs about 3,400 iterations, the EN edge 4,100, each swap with a CLK
   edge 2,300 to 2,500 and the first decision after EN, which moves no CLK edge, 900.
-- **The cap stays at 50 ns because Q1 stops larger ones.** Nine `osc` runs at each cap (tt, ss_cold
-  and ff_hot at -40, 27 and 85 C, `signoff sim` with the probes): at 1 us the tt run at -40 C
-  stopped 16.6 us in with 'timestep too small' at Q1 of the extracted gs_igen, after ngspice printed
-  'The temperature limiting function received NaN'; at 200 ns the ss_cold run at -40 C stopped at
-  Q1 20.9 us in; at 50 ns all nine ran, and each figure lay within 0.001 % of the 1 us value where
-  both ran. With a 100 ns cap the `stopped` bench stopped after the fall of EN at all three
-  locked corners, with `trtol=1` at ss_cold as well (at Q1, or at ckb and cki of gs_iface), and at
-  50 ns it ran at all three. With `selft=0` written into a copy of the extracted netlist the ss_cold
-  run at 200 ns ran to the end, so the stop comes through the npn's self-heating node, which the
-  extraction switches on (see the entry above on self-heating); probes on qa and qb did not clear
-  the tt stop at 1 us. Supply ramps of 0.2 and 3 us did not lower the power-on's 3,400 iterations,
-  and a ramp from 0.1 V left a different power-down state (f moved by 0.011 %), so the 1 us ramp
-  from 0 V stays.
+- **The cap stays at 50 ns because Q1 stops larger ones.** Nine `osc` runs at each cap (tt,
+  ss_cold and ff_hot at -40, 27 and 85 C, `signoff sim` with the probes): at 1 us the tt run at
+  -40 C stopped 16.6 us in with 'timestep too small' at Q1 of the extracted gs_igen, after ngspice
+  printed 'The temperature limiting function received NaN'; at 200 ns the ss_cold run at -40 C
+  stopped at Q1 20.9 us in; at 50 ns all nine ran, and each figure lay within 0.001 % of the 1 us
+  value where both ran. With a 100 ns cap the `stopped` bench stopped after the fall of EN at all
+  three locked corners without `trtol=1`, and with it at ss_cold (at Q1, or at ckb and cki of
+  gs_iface); with `trtol=1` and 50 ns it ran at all three. With `selft=0` written into a copy of the extracted netlist
+  the ss_cold run at 200 ns ran to the end, so the stop comes through the npn's self-heating node,
+  which the extraction switches on (see the entry above on self-heating); probes on qa and qb did
+  not clear the tt stop at 1 us. With pivtol at its default of 1e-13 in place of 1e-20, the same
+  tt run at -40 C and 1 us printed the NaN message and resistor vmax warnings and ran to its end
+  at 600 us without a CLK edge; with pivtol 1e-16 it stopped at Q1 16.6 us in, as with 1e-20.
+  Supply ramps of 0.2 and 3 us did not lower the power-on's 3,400 iterations, and a ramp from 0.1
+  V left a different power-down state (f moved by 0.011 %), so the 1 us ramp from 0 V stays.
 - **What the probes gave.** `runs/cost.md` of 7b950af: every whole-circuit bench ran at every
   locked corner, and every figure matched the README's (CI of 3430919) to its printed digits,
   except model_agree at tt (0.119 % against 0.122 %), drift at ff_hot (0.097 % against 0.098 %)
