@@ -8,11 +8,6 @@
 .param en_fall = 80u
 Ven en_in 0 pwl(0 0 5u 0 5.001u {vddl} {en_fall} {vddl} {en_fall + 20n} 0)
 
-* A tighter truncation error limit than the other benches. With the common options, and with the
-* EN fall altered into the running transient, the run stopped with 'timestep too small' at the
-* fall of EN at tt, as the stopped-clock bench does (doc/design-notes.md).
-.options trtol=1
-
 .control
 set wr_singlescale
 set wr_vecnames

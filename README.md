@@ -116,7 +116,7 @@ and the whole-circuit benches take 15 to 69 CPU-s a simulated period, 31 over al
 `benches/pins.inc` copy each comparator's internal nodes into the truncation-error control, so the
 step cap went from 20 to 50 ns and the `osc` and `stopped` decks at tt take 16 and 21 % fewer
 Newton iterations; the power-on, the EN edge and the CLK swaps of every run set most of the rest.
-The `stopped` bench runs once per bank with gear and `trtol=1`.
+The `stopped` bench runs once per bank with gear and `trtol=1`; `ipd` runs on the common options.
 
 Four planted faults were caught: `tests/faults/igen_kick_open.patch` (the start-up kick device's
 drain left unwired in the layout script) by `startup` in `signoff/gs_igen.toml`;

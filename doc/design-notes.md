@@ -380,14 +380,15 @@ schematic; the records in `runs/` name their own runs.
   stopped at Q1 20.9 us in; at 50 ns all nine ran, and each figure lay within 0.001 % of the 1 us
   value where both ran. With a 100 ns cap the `stopped` bench stopped after the fall of EN at all
   three locked corners without `trtol=1`, and with it at ss_cold (at Q1, or at ckb and cki of
-  gs_iface); with `trtol=1` and 50 ns it ran at all three. With `selft=0` written into a copy of the extracted netlist
-  the ss_cold run at 200 ns ran to the end, so the stop comes through the npn's self-heating node,
-  which the extraction switches on (see the entry above on self-heating); probes on qa and qb did
-  not clear the tt stop at 1 us. With pivtol at its default of 1e-13 in place of 1e-20, the same
-  tt run at -40 C and 1 us printed the NaN message and resistor vmax warnings and ran to its end
-  at 600 us without a CLK edge; with pivtol 1e-16 it stopped at Q1 16.6 us in, as with 1e-20.
-  Supply ramps of 0.2 and 3 us did not lower the power-on's 3,400 iterations, and a ramp from 0.1
-  V left a different power-down state (f moved by 0.011 %), so the 1 us ramp from 0 V stays.
+  gs_iface); with `trtol=1` and 50 ns it ran at all three. With `selft=0` written into a copy of
+  the extracted netlist the ss_cold run at 200 ns ran to the end, so the stop comes through the
+  npn's self-heating node, which the extraction switches on (see the entry above on self-heating);
+  probes on qa and qb did not clear the tt stop at 1 us. With pivtol at its default of 1e-13 in
+  place of 1e-20, the same tt run at -40 C and 1 us printed the NaN message and resistor vmax
+  warnings and ran to its end at 600 us without a CLK edge; with pivtol 1e-16 it stopped at Q1
+  16.6 us in, as with 1e-20. Supply ramps of 0.2 and 3 us did not lower the power-on's 3,400
+  iterations, and a ramp from 0.1 V left a different power-down state (f moved by 0.011 %), so the
+  1 us ramp from 0 V stays.
 - **What the probes gave.** `runs/cost.md` of 7b950af: every whole-circuit bench ran at every
   locked corner, and every figure matched the README's (CI of 3430919) to its printed digits,
   except model_agree at tt (0.119 % against 0.122 %), drift at ff_hot (0.097 % against 0.098 %)
@@ -399,6 +400,13 @@ schematic; the records in `runs/` name their own runs.
   swaps in a run is set by the circuit and not by the step control, so the CPU a period stays over
   10 s and stands in `signoff/pending`.
 
+- **The power-down bench on the common options.** With the probes and the 50 ns cap, `ipd` ran
+  at all three locked corners without its `trtol=1` (`signoff sim` from a copy of the bench, three
+  runs of each at a time): 130 to 146 CPU-s a corner against 193 to 207 with it, and ipd moved by
+  under 0.2 % (2.292 nA at ff_hot in both, 0.01720 against 0.01722 nA at ss_cold, 0.04436 nA at
+  tt). The bench now runs on the common options. The `stopped` bench without `trtol=1` at 50 ns
+  still stopped after the fall of EN at all three corners (at o3 of gs_comp at ff_hot, at ckb of
+  gs_iface at ss_cold and at Q1 at tt), so it keeps `trtol=1`.
 - **CI of a944cdc.** `.ci/run` in a clean clone took 34.1 min on 8 cores and 238.8 CPU-min
   (`runs/ci_time.md`), both signoff configurations SIGNOFF PASS and the three faults of
   `signoff/gumsleep.toml` caught. It ran on a machine where the unchanged `osc` deck takes 1.9
