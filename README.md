@@ -41,8 +41,8 @@ capacitance-only extraction; the other blocks are their schematics. The source c
 and "model" marks a figure of the real-number model, whose parameters the `model` bench takes from
 block runs at the same corner.
 
-The run is `.ci/run` in a fresh clone of commit a944cdc on this machine (8 cores, 34.1 min of
-wall time and 238.8 CPU-min in all, every process counted, with an empty HOME; `runs/ci_time.md`).
+The run is `.ci/run` in a fresh clone of commit 73a2ea6 on this machine (8 cores, 33.1 min of
+wall time and 227.9 CPU-min in all, every process counted, with an empty HOME; `runs/ci_time.md`).
 This machine runs the same ngspice deck in about 1.9 times the CPU of the machine on which CI of
 3430919 took 17.8 min and 119.8 CPU-min (`doc/design-notes.md`).
 Its `signoff run signoff/gumsleep.toml` and `signoff run signoff/gs_igen.toml` both ended SIGNOFF
@@ -110,7 +110,7 @@ the whole oscillator runs on transistors at the calibrated code. The datasheet g
 parameters. A TRIM step while a bank ramps disturbs only the period it lands in (`trimstep`), and
 the model's charge sharing was fitted to that bench at tt.
 
-On this machine CI's 34.1 min and 238.8 CPU-min are over the 25 min and 90 CPU-min of revision 3,
+On this machine CI's 33.1 min and 227.9 CPU-min are over the 25 min and 90 CPU-min of revision 3,
 and the whole-circuit benches take 15 to 69 CPU-s a simulated period, 31 over all of them, against
 10 (`runs/cost.md` of 7b950af); both stand in `signoff/pending`. Decision probes in
 `benches/pins.inc` copy each comparator's internal nodes into the truncation-error control, so the

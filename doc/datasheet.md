@@ -9,7 +9,7 @@ A 7-bit capacitor trim centres the frequency. It is calibrated against the radio
 trim controller gs_sar, and the code is kept through sleep by gs_trim_hold.
 
 Every figure below names its source and the run that gave it. "CI" is the `signoff run` of
-`.ci/run` quoted in the README (commit a944cdc, in a fresh clone), with gs_igen simulated from
+`.ci/run` quoted in the README (commit 73a2ea6, in a fresh clone), with gs_igen simulated from
 its extracted layout and the other blocks from their schematics. "Model" figures come from the
 real-number model, whose parameters the same run took from block simulations at each corner.
 

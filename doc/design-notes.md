@@ -412,7 +412,9 @@ schematic; the records in `runs/` name their own runs.
   `signoff/gumsleep.toml` caught. It ran on a machine where the unchanged `osc` deck takes 1.9
   times the CPU it took where CI of 3430919 ran (17.8 min, 119.8 CPU-min), so the two records do not
   compare; on this machine both the 25 min and the 90 CPU-min of revision 3 are missed, and a
-  2-core machine of this speed would need about two hours, at CI's limit.
+  2-core machine of this speed would need about two hours, at CI's limit. CI of 73a2ea6, with
+  `ipd` on the common options, took 33.1 min and 227.9 CPU-min on the same machine, with the same
+  figures (ipd_vdd at ff_hot moved in its sixth digit).
 
 ## Model
 
