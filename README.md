@@ -111,11 +111,11 @@ parameters. A TRIM step while a bank ramps disturbs only the period it lands in 
 the model's charge sharing was fitted to that bench at tt.
 
 On this machine CI's 33.1 min and 227.9 CPU-min are over the 25 min and 90 CPU-min of revision 3,
-and the whole-circuit benches take 15 to 69 CPU-s a simulated period, 31 over all of them, against
-10 (`runs/cost.md` of 7b950af); both stand in `signoff/pending`. Decision probes in
+and the whole-circuit benches take 14 to 61 CPU-s a simulated period, 28.6 over all of them, against
+10 (`runs/cost.md` of 078fe94); both stand in `signoff/pending`. Decision probes in
 `benches/pins.inc` copy each comparator's internal nodes into the truncation-error control, so the
 step cap went from 20 to 50 ns and the `osc` and `stopped` decks at tt take 16 and 21 % fewer
-Newton iterations; the power-on, the EN edge and the CLK swaps of every run set most of the rest.
+Newton iterations (`runs/cost.md` of 078fe94 against that of 850a76d); the power-on, the EN edge and the CLK swaps of every run set most of the rest.
 The `stopped` bench runs once per bank with gear and `trtol=1`; `ipd` runs on the common options.
 
 Four planted faults were caught: `tests/faults/igen_kick_open.patch` (the start-up kick device's
@@ -131,11 +131,11 @@ Records outside CI, each in `runs/` with its generator, with gs_igen extracted u
 | record | what it shows |
 |---|---|
 | `runs/timestep.md` | with the decision probes, 100 ns is the largest converged step cap (halving 50 or 100 ns moves f by at most 0.0012 %) at tt, ss_cold and ff at -40 C, ngspice stops ss_cold at 200 ns at Q1, and halving reltol at the benches' 50 ns moves f by at most 0.0012 %; commit 8d7c367 |
-| `runs/tc_sweep.md` | drift at tt against TC code: code 4 best at 0.054 %; code 0 stopped by ngspice at -40 C; design of d0cefb7 |
-| `runs/drift_mc.md` | drift at tt over 10 mismatch seeds: worst seed 1 at 0.275 %; design of d0cefb7 |
-| `runs/crossings.md` | 78 runs at 18 crossings of the ranges at commit d0cefb7, the `model` and `drift` benches at every crossing of MOS and passives: every row met, cal -0.195 to -0.004 %, agreement within 0.146 %, drift at most 0.071 %, line 0.065 to 0.083 % at each MOS corner of the kit |
-| `runs/line_parts.md` | the change of the period from 3.0 to 3.6 V split by cause at tt, ff and sf on the schematics, at d0cefb7 |
-| `runs/cost.md` | CPU, simulated periods and ngspice's statistics of every whole-circuit bench at each corner, and the CPU of a whole `.ci/run` from `runs/ci_time.md` |
+| `runs/tc_sweep.md` | drift at tt against TC code: code 4 best at 0.054 %; code 0 stopped by ngspice at -40 C; commit f7bd8e9; run with the 20 ns step cap and without the decision probes, on the circuit of today |
+| `runs/drift_mc.md` | drift at tt over 10 mismatch seeds: worst seed 1 at 0.275 %; commit f7bd8e9; run with the 20 ns step cap and without the decision probes, on the circuit of today |
+| `runs/crossings.md` | 78 runs at 18 crossings of the ranges at commit d0cefb7, the `model` and `drift` benches at every crossing of MOS and passives: every row met, cal -0.195 to -0.004 %, agreement within 0.146 %, drift at most 0.071 %, line 0.065 to 0.083 % at each MOS corner of the kit; run with the 20 ns step cap and without the decision probes, on the circuit of today |
+| `runs/line_parts.md` | the change of the period from 3.0 to 3.6 V split by cause at tt, ff and sf on the schematics, at d0cefb7; run with the 20 ns step cap and without the decision probes, on the circuit of today |
+| `runs/cost.md` | CPU, simulated periods and ngspice's statistics of every whole-circuit bench at each corner, and the CPU of a whole `.ci/run` from `runs/ci_time.md`; commit 078fe94 |
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
 which CI prints.

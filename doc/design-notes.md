@@ -398,8 +398,14 @@ schematic; the records in `runs/` name their own runs.
   the 99.9 min of 850a76d: on the machine of this record the unchanged `osc` deck of 850a76d
   takes 95 s of analysis against 50 s there. The share of the power-on, the EN edge and the CLK
   swaps in a run is set by the circuit and not by the step control, so the CPU a period stays over
-  10 s and stands in `signoff/pending`.
+  10 s and stands in `signoff/pending`. `runs/cost.md` of 078fe94, with `ipd` on the common
+  options, gives 167.4 CPU-min, 14 to 61 CPU-s a simulated period and 28.6 over all of them on
+  the same machine.
 
+- **The KLU solver, tried with the probes.** A scratch copy of the `osc` deck at tt with `klu`
+  added to the options took 21,799 Newton iterations against 21,737 and moved f by 0.0002 %; its
+  matrix factor and solve took 12.1 s against 14.9 s of about 80 s. About 3 % of the CPU was not
+  worth a new solver at every corner, so the sparse solver stays.
 - **The power-down bench on the common options.** With the probes and the 50 ns cap, `ipd` ran
   at all three locked corners without its `trtol=1` (`signoff sim` from a copy of the bench, three
   runs of each at a time): 130 to 146 CPU-s a corner against 193 to 207 with it, and ipd moved by
