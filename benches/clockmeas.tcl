@@ -413,8 +413,8 @@ proc clockmeas::step_periods {rises first last code} {
     for {set k $first} {$k < $last} {incr k} {
         lappend periods [expr {[lindex $rises [expr {$k + 1}]] - [lindex $rises $k]}]
     }
-    if {[llength $periods] < 4} {
-        fail "only [llength $periods] CLK periods at code $code after the step, not 4"
+    if {[llength $periods] < 3} {
+        fail "only [llength $periods] CLK periods at code $code after the step, not 3"
     }
     set a [lindex $periods end-1]
     set b [lindex $periods end]
@@ -446,21 +446,26 @@ proc clockmeas::landing {rises t} {
     return $found
 }
 
-# the CLK half-period holding time t, as its length and the time from its first edge to t
+# index of the CLK half-period holding time t, in a list of edges
 proc clockmeas::landing_half {edges t} {
-    set before ""
-    set after ""
+    set found -1
+    set index 0
     foreach edge $edges {
-        if {$edge <= $t} { set before $edge } elseif {$after eq ""} { set after $edge }
+        if {$edge <= $t} { set found $index }
+        incr index
     }
-    if {$before eq "" || $after eq ""} { fail "no CLK edge on both sides of the trim step at $t" }
-    return [list [expr {$after - $before}] [expr {$t - $before}]]
+    if {$found < 0 || $found + 1 >= [llength $edges]} { fail "no CLK edge on both sides of the trim step at $t" }
+    return $found
 }
 
-# Trim code 64 to 0 and back while a bank ramps. TRIM6 is the only pin that moves between the
-# two codes, so its crossings once the clock runs time both steps. It also rises with the
-# supplies at power-on.
+# Trim code stepped 64, 0, 64, 63, 64, each step at 70 % of a half-period. TRIM6 moves at every
+# step, so its crossings once the clock runs time the steps; it also rises with the supplies at
+# power-on. Each bank latches TRIM while it is clamped, so the half a step lands in should run
+# whole at the old code and every later half at the new one. Halves are judged against the
+# settled high or low half of their code, taken from the last period before the next step, and
+# one off by more than step_tol counts as disturbed.
 proc clockmeas::trimstep {dir} {
+    variable step_tol
     set table [read_table [file join $dir trimstep.txt]]
     set level [threshold]
     set time [column $table time]
@@ -468,38 +473,95 @@ proc clockmeas::trimstep {dir} {
     set trim [column $table v(trim6)]
     set rises [crossings $time $clock $level rise]
     if {[llength $rises] == 0} { fail "CLK never rises" }
-    set edges [lsort -real [concat $rises [crossings $time $clock $level fall]]]
-    set down {}
-    set up {}
-    foreach t [crossings $time $trim $level fall] {
-        if {$t > [lindex $rises 0]} { lappend down $t }
+    set falls [crossings $time $clock $level fall]
+    set edges [lsort -real [concat $rises $falls]]
+    set steps {}
+    foreach direction {fall rise} {
+        foreach t [crossings $time $trim $level $direction] {
+            if {$t > [lindex $rises 0]} { lappend steps [list $t $direction] }
+        }
     }
-    foreach t [crossings $time $trim $level rise] {
-        if {$t > [lindex $rises 0]} { lappend up $t }
+    set steps [lsort -real -index 0 $steps]
+    set directions {}
+    foreach step $steps { lappend directions [lindex $step 1] }
+    if {$directions ne {fall rise fall rise}} {
+        fail "TRIM6 moves [llength $steps] times while CLK runs ([join $directions {, }]), not fall, rise, fall, rise"
     }
-    if {[llength $down] != 1 || [llength $up] != 1} {
-        fail "TRIM6 falls [llength $down] and rises [llength $up] times while CLK runs, not once each"
-    }
-    set down [lindex $down 0]
-    set up [lindex $up 0]
-    if {$up <= $down} { fail "TRIM6 rises before it falls" }
+    set codes {64 0 64 63 64}
 
-    # down to code 0 up to the period of the second step, then up to code 64 to the end
-    set down_first [landing $rises $down]
-    set up_first [landing $rises $up]
-    lassign [step_periods $rises $down_first $up_first 0] period0 down_count down_worst
-    lassign [step_periods $rises $up_first [expr {[llength $rises] - 1}] 64] period64 up_count up_worst
-    lassign [landing_half $edges $down] down_half down_elapsed
-    lassign [landing_half $edges $up] up_half up_elapsed
+    # periods and settled halves of each code segment
+    set count 0
+    set worst 0.0
+    set segments {}
+    for {set k 0} {$k < 4} {incr k} {
+        set t [lindex $steps $k 0]
+        set first [landing $rises $t]
+        if {$k < 3} {
+            set last [landing $rises [lindex $steps [expr {$k + 1}] 0]]
+        } else {
+            set last [expr {[llength $rises] - 1}]
+        }
+        set code [lindex $codes [expr {$k + 1}]]
+        lassign [step_periods $rises $first $last $code] settled periods_off period_worst
+        set count [expr {max($count, $periods_off)}]
+        set worst [expr {max($worst, $period_worst)}]
+        set end [lindex $rises $last]
+        set start [lindex $rises [expr {$last - 1}]]
+        set middle ""
+        foreach fall $falls {
+            if {$fall > $start && $fall < $end} { set middle $fall }
+        }
+        if {$middle eq ""} { fail "no CLK fall in the last period at code $code" }
+        dict set reference $code [list [expr {$middle - $start}] [expr {$end - $middle}]]
+        dict set settled_period $code $settled
+        lappend segments [list $t $code $end]
+    }
 
-    emit disturbed_periods [expr {max($down_count, $up_count)}]
-    emit worst_pct [expr {max($down_worst, $up_worst)}]
-    emit down_half_us [expr {$down_half * 1e6}]
-    emit down_elapsed_us [expr {$down_elapsed * 1e6}]
-    emit up_half_us [expr {$up_half * 1e6}]
-    emit up_elapsed_us [expr {$up_elapsed * 1e6}]
-    emit half64_us [expr {$period64 / 2.0 * 1e6}]
-    emit half0_us [expr {$period0 / 2.0 * 1e6}]
+    # the landing half at the old code, every later half of the segment at the new one
+    set disturbed 0
+    set landing_worst 0.0
+    set half_worst 0.0
+    set k 0
+    foreach segment $segments {
+        lassign $segment t code end
+        set old [lindex $codes $k]
+        set index [landing_half $edges $t]
+        set high [expr {[lsearch -exact -real $rises [lindex $edges $index]] >= 0}]
+        set length [expr {[lindex $edges [expr {$index + 1}]] - [lindex $edges $index]}]
+        set expected [lindex [dict get $reference $old] [expr {$high ? 0 : 1}]]
+        set landing_worst [expr {max($landing_worst, abs($length / $expected - 1.0))}]
+        for {set h [expr {$index + 1}]} {$h + 1 < [llength $edges] && [lindex $edges [expr {$h + 1}]] <= $end + 1e-12} {incr h} {
+            set high [expr {[lsearch -exact -real $rises [lindex $edges $h]] >= 0}]
+            set length [expr {[lindex $edges [expr {$h + 1}]] - [lindex $edges $h]}]
+            set expected [lindex [dict get $reference $code] [expr {$high ? 0 : 1}]]
+            set off [expr {abs($length / $expected - 1.0)}]
+            set half_worst [expr {max($half_worst, $off)}]
+            if {$off > $step_tol} { incr disturbed }
+        }
+        incr k
+    }
+
+    emit disturbed_periods $count
+    emit worst_pct $worst
+    emit disturbed_halves $disturbed
+    emit landing_half_pct [expr {$landing_worst * 100.0}]
+    emit half_worst_pct [expr {$half_worst * 100.0}]
+    foreach code {64 63 0} {
+        emit half${code}_us [expr {[dict get $settled_period $code] / 2.0 * 1e6}]
+    }
+}
+
+# index of the last sample before time t
+proc clockmeas::sample_before {time t} {
+    set low 0
+    set high [expr {[llength $time] - 1}]
+    if {[lindex $time 0] >= $t} { fail "no sample before $t" }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $time $middle] < $t} { set low $middle } else { set high $middle }
+    }
+    if {[lindex $time $high] < $t} { return $high }
+    return $low
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "clockmeas.tcl"} {

@@ -165,7 +165,7 @@ ISB biasb 0 %.6e
         append deck "Vt$index t${index}_src 0 \{vdd*$bit\}\nRt$index t${index}_src t$index 1k\n"
     }
     append deck {
-XCAP vdd 0 ich ph phb t6 t5 t4 t3 t2 t1 t0 va vb gs_cap
+XCAP vdd 0 ich ph phb rst t6 t5 t4 t3 t2 t1 t0 va vb gs_cap
 XCMPA vdd 0 en_hv va vth biasa ca gs_comp
 XCMPB vdd 0 en_hv vb vth biasb cb gs_comp
 XLATCH vdd 0 ca cb rst ph phb ck gs_latch

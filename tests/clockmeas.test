@@ -332,10 +332,9 @@ proc toggled {t start times} {
 
 # CLK rising first at first and then toggling after each half-period of halves (a high half
 # first), TRIM6 falling at down and rising at up
-proc write_trimstep {path first halves down up} {
+proc write_trimstep {path first halves trim_edges} {
     set clock_edges [list $first]
     foreach half $halves { lappend clock_edges [expr {[lindex $clock_edges end] + $half}] }
-    set trim_edges [list $down $up]
     set points {0.0}
     foreach edge [concat $clock_edges $trim_edges] {
         lappend points [expr {$edge - 1e-9}] $edge [expr {$edge + 1e-9}]
@@ -349,86 +348,100 @@ proc write_trimstep {path first halves down up} {
     close $channel
 }
 
-# Half-periods for a run at code 64, a step down in the high half after the third rise and a step
-# up in the low half five periods later: two periods at 30 us, the given periods at code 0 (the
-# first split 14 us high), then the given periods at code 64 (the first 10 us high). The steps
-# land at 70 % of their halves.
-proc trimstep_case {path low_periods high_periods} {
-    set halves {15e-6 15e-6 15e-6 15e-6}
-    set first_low [lindex $low_periods 0]
-    lappend halves 14e-6 [expr {$first_low - 14e-6}]
-    foreach period [lrange $low_periods 1 end] { lappend halves [expr {$period / 2.0}] [expr {$period / 2.0}] }
-    set first_high [lindex $high_periods 0]
-    lappend halves 10e-6 [expr {$first_high - 10e-6}]
-    foreach period [lrange $high_periods 1 end] { lappend halves [expr {$period / 2.0}] [expr {$period / 2.0}] }
+# A run of half-periods in microseconds from a CLK rise at 40 us: the code 64 period before the
+# first step, then the halves of each code segment, each beginning with the half that its step
+# lands in at 70 %. Steps 64 to 0 and 64 to 63 land in high halves, 0 to 64 and 63 to 64 in low
+# ones, so the segments after the first hold 7, 7, 7 and 5 halves in a whole run.
+proc trimstep_case {path segments} {
     set start 40e-6
-    set down [expr {$start + 60e-6 + 0.7 * 14e-6}]
-    set up_fall [expr {$start + 60e-6 + [tcl::mathop::+ {*}$low_periods] + 10e-6}]
-    set up [expr {$up_fall + 0.7 * ($first_high - 10e-6)}]
-    write_trimstep $path $start $halves $down $up
+    set halves {}
+    set steps {}
+    set t $start
+    set index 0
+    foreach segment $segments {
+        set first 1
+        foreach half $segment {
+            if {$first && $index > 0} { lappend steps [expr {$t + 0.7 * $half * 1e-6}] }
+            set first 0
+            set t [expr {$t + $half * 1e-6}]
+            lappend halves [expr {$half * 1e-6}]
+        }
+        incr index
+    }
+    write_trimstep $path $start $halves $steps
 }
 
 proc trimstep_figures {dir} {
     set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script trimstep]
     set figures {}
     foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $out] {
+        if {abs($value) < 1e-9} { set value 0 }
         lappend figures $name [format %.4g $value]
     }
     return $figures
 }
 
-test trimstep-known-answer {a step down stretched 20 % then 0.2 %, a step up into a mixed period} -body {
+# a clean run: 15 us halves at code 64, 10 us at code 0 and 14.8 us at code 63
+set clean {{15 15} {15 10 10 10 10 10 10} {10 15 15 15 15 15 15} {15 14.8 14.8 14.8 14.8 14.8 14.8} {14.8 15 15 15 15}}
+
+test trimstep-clean {halves that follow their codes exactly give no disturbed half} -body {
     set dir [scratch]
-    trimstep_case [file join $dir trimstep.txt] {24e-6 20.04e-6 20e-6 20e-6 20e-6} {25e-6 30e-6 30e-6 30e-6 30e-6}
+    trimstep_case [file join $dir trimstep.txt] $clean
     trimstep_figures $dir
-} -result {disturbed_periods 2 worst_pct 20 down_half_us 14 down_elapsed_us 9.8 up_half_us 15 up_elapsed_us 10.5 half64_us 15 half0_us 10}
+} -result {disturbed_periods 1 worst_pct 33.33 disturbed_halves 0 landing_half_pct 0 half_worst_pct 0 half64_us 15 half63_us 14.8 half0_us 10}
 
-test trimstep-late-period {a stretched period after a good one still counts, with every period before it} -body {
+test trimstep-known-answer {a landing half 0.02 % long and a later half 0.2 % long} -body {
     set dir [scratch]
-    trimstep_case [file join $dir trimstep.txt] {24e-6 20e-6 20.03e-6 20e-6 20e-6} {30e-6 30e-6 30e-6 30e-6 30e-6}
-    dict get [trimstep_figures $dir] disturbed_periods
-} -result 3
+    set segments $clean
+    lset segments 1 0 15.003
+    lset segments 3 1 14.8296
+    trimstep_case [file join $dir trimstep.txt] $segments
+    trimstep_figures $dir
+} -result {disturbed_periods 1 worst_pct 33.33 disturbed_halves 1 landing_half_pct 0.02 half_worst_pct 0.2 half64_us 15 half63_us 14.8 half0_us 10}
 
-test trimstep-both-orders {count and worst are each the larger of the two steps, whichever step it is} -body {
+test trimstep-both-orders {each figure is the worst of the four steps, whichever step it is} -body {
     set results {}
-    foreach {low high} {
-        {24e-6 20.06e-6 20e-6 20e-6 20e-6} {21e-6 30e-6 30e-6 30e-6 30e-6}
-        {26e-6 20e-6 20e-6 20e-6 20e-6} {24e-6 30.09e-6 30e-6 30e-6 30e-6}
-    } {
+    foreach {first last} {15.006 14.8 15.003 14.803} {
         set dir [scratch]
-        trimstep_case [file join $dir trimstep.txt] $low $high
+        set segments $clean
+        lset segments 1 0 $first
+        lset segments 4 0 $last
+        trimstep_case [file join $dir trimstep.txt] $segments
+        lappend results [dict get [trimstep_figures $dir] landing_half_pct]
+    }
+    foreach {early late} {10.02 14.9 10.05 14.81} {
+        set dir [scratch]
+        set segments $clean
+        lset segments 1 1 $early
+        lset segments 3 1 $late
+        trimstep_case [file join $dir trimstep.txt] $segments
         set figures [trimstep_figures $dir]
-        lappend results [dict get $figures disturbed_periods] [dict get $figures worst_pct]
+        lappend results [dict get $figures half_worst_pct] [dict get $figures disturbed_halves]
     }
     set results
-} -result {2 30 2 30}
+} -result {0.04 0.02027 0.6757 2 0.5 1}
 
-test trimstep-short-run {a run that ends three periods after the step up fails} -body {
+test trimstep-short-run {a run that ends one period after the last step fails} -body {
     set dir [scratch]
-    trimstep_case [file join $dir trimstep.txt] {24e-6 20e-6 20e-6 20e-6 20e-6} {25e-6 30e-6 30e-6}
+    set segments $clean
+    lset segments 4 {14.8 15 15}
+    trimstep_case [file join $dir trimstep.txt] $segments
     clockmeas::trimstep $dir
-} -returnCodes error -match glob -result {*only 3 CLK periods at code 64*}
+} -returnCodes error -match glob -result {*only 2 CLK periods at code 64*}
 
 test trimstep-unsettled {a code whose last two periods still differ fails} -body {
     set dir [scratch]
-    trimstep_case [file join $dir trimstep.txt] {24e-6 20e-6 20e-6 20e-6 20.02e-6} {25e-6 30e-6 30e-6 30e-6 30e-6}
+    set segments $clean
+    lset segments 1 5 10.02
+    trimstep_case [file join $dir trimstep.txt] $segments
     clockmeas::trimstep $dir
 } -returnCodes error -match glob -result {*code 0 has not settled*}
 
-test trimstep-no-step-back {a TRIM6 that never rises again fails} -body {
+test trimstep-no-step-back {a run without the last step back fails} -body {
     set dir [scratch]
-    trimstep_case [file join $dir trimstep.txt] {24e-6 20e-6 20e-6 20e-6 20e-6} {25e-6 30e-6 30e-6 30e-6 30e-6}
-    set channel [open [file join $dir trimstep.txt]]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    set channel [open [file join $dir trimstep.txt] w]
-    foreach line $lines {
-        if {[string is double -strict [lindex $line 0]] && [lindex $line 0] > 200e-6} { lset line 2 0 }
-        puts $channel $line
-    }
-    close $channel
+    trimstep_case [file join $dir trimstep.txt] [lrange $clean 0 3]
     clockmeas::trimstep $dir
-} -returnCodes error -match glob -result {*falls 1 and rises 0 times while CLK runs*}
+} -returnCodes error -match glob -result {*moves 3 times while CLK runs (fall, rise, fall)*}
 
 test trimstep-missing {a missing trim step waveform fails} -body {
     set dir [scratch]

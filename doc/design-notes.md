@@ -76,6 +76,29 @@ schematic; the records in `runs/` name their own runs.
   every crossing of the `osc` bench lies within 0.41 mV (ss_bcs_hot 0.405, ff_wcs_cold 0.395,
   ff_hot 0.344, tt 0.168 mV), from `signoff sim` runs of each; `runs/crossings.md` has the whole
   set again.
+- **Trim latch devices wired as D, S, G.** In the first cut of the bank latches the pass
+  transistors had their gate and source exchanged, so each stored switch gate followed the latch
+  clock to 0 V at every release. f at tt read -0.63 % and code 0 ran 18.3 us halves
+  (`signoff sim signoff/gumsleep.toml trimstep`, schematic of gs_cap). The instance lines now read
+  drain, gate (the latch clock), source (the TRIM bit).
+- **Latched switch gates need rst.** ph and phb are both high while rst holds gs_latch, so
+  latch clocks taken from them alone close both banks' latches for the whole power-down and the
+  bias-good delay, and the first ramp after a wake would run with the code latched before it. Each
+  latch clock is a NAND of ph (or phb) with the complement of rst, so both banks follow TRIM in
+  reset and bank A closes as rst falls.
+- **The latches are single NMOS pass devices.** A stored high reaches VDD less one threshold (2.5 V
+  at tt) and falls by about 0.35 V when the clock closes, which still turns the switches and ties
+  fully on. At ff, 85 C and 3.6 V a stored low rose by 0.15 V over 28 us (a two-device deck at that
+  corner), far below the tie's threshold, so no keeper or storage capacitor is needed. The tie gates
+  are latched as well as the switch gates, because a tie turned on by a TRIM change beside a
+  switch that is still closed would short the ramp.
+- **First half after a large code jump.** With the latches the half a step lands in runs at its old
+  code within 0.0002 % at tt, and no later half is off by 0.1 %. The first half at code 64 after
+  code 0 is still 0.0128 % long and the first at code 0 is 0.007 % short, while the step from 63
+  to 64 moves no half by more than 0.0002 % (`signoff sim signoff/gumsleep.toml trimstep --corner
+  tt`, schematic of gs_cap). Where this memory sits was not traced. It goes with the size of the
+  jump, and the one-code step of a dither showed none. `trim_halves` counts halves off by the
+  0.1 % of `trim_change`, and `trim_landing` holds the landing half to 0.01 %.
 
 ## gs_iface
 
