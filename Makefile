@@ -5,7 +5,9 @@ BENCH   ?= osc
 CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED  := $(wildcard signoff/*.limits.toml)
-GDS     := build/layout/gs_igen.gds
+IGEN    := build/layout/gs_igen.gds
+CAP     := build/layout/gs_cap.gds
+GDS     := $(IGEN) $(CAP)
 
 .PHONY: osc sim test check signoff pending layout rules tc-sweep cost ci-time timestep drift-mc crossings line-parts logic flow plots clean
 
@@ -85,15 +87,22 @@ plots:
 clean:
 	rm -rf build
 
-# gs_igen drawn in Magic, with EXTBlock then added over its rppd units
+# gs_igen drawn in Magic, with EXTBlock then added over its rppd units, and gs_cap
 layout: $(GDS)
 
-$(GDS): layout/gs_igen.tcl layout/extblock.tcl
+$(IGEN): layout/gs_igen.tcl layout/extblock.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gs_igen.tcl < /dev/null > build/layout/magic.log 2>&1
 	tclsh layout/extblock.tcl $@
 
-# LU.b and wide-metal spacing of the drawn gs_igen, measured by our own script
+$(CAP): layout/gs_cap.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gs_cap.tcl < /dev/null > build/layout/gs_cap.log 2>&1
+	test -s $@
+
+# LU.b and wide-metal spacing of the drawn blocks, measured by our own script
 rules: $(GDS)
 	tclsh layout/rules.tcl build/layout/gs_igen.gds gs_igen
+	tclsh layout/rules.tcl build/layout/gs_cap.gds gs_cap

@@ -58,7 +58,7 @@ XMI0P tb0 trim_hv0 VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u
 * bank A
 XMSA ich ph va VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ little channel charge onto ich
 XMKA va clampa VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.4 kohm, old bank gone in 5 ns
-XCFA va VSS cap_cmim w=6.91u l=6.91u m=95 $ fixed part, 95 units
+XCFA va VSS cap_cmim w=6.91u l=6.91u m=86 $ fixed part, 86 units; ten places of the array stay spare
 XCTA va VSS cap_cmim w=5.31u l=5.31u $ centres code 64 at 32.27 kHz in the whole circuit
 XC6A va a6 cap_cmim w=6.91u l=6.91u m=64 $ unit 72.7 fF
 XMT6A a6 s6a VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.8 kohm, tau 4 ns with 4.7 pF
@@ -99,7 +99,7 @@ XMLR0A r0a latcha tb0 VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u 
 * bank B
 XMSB ich phb vb VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ little channel charge onto ich
 XMKB vb clampb VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.4 kohm, old bank gone in 5 ns
-XCFB vb VSS cap_cmim w=6.91u l=6.91u m=95 $ fixed part, 95 units
+XCFB vb VSS cap_cmim w=6.91u l=6.91u m=86 $ fixed part, 86 units; ten places of the array stay spare
 XCTB vb VSS cap_cmim w=5.31u l=5.31u $ centres code 64 at 32.27 kHz in the whole circuit
 XC6B vb b6 cap_cmim w=6.91u l=6.91u m=64 $ unit 72.7 fF
 XMT6B b6 s6b VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.8 kohm, tau 4 ns with 4.7 pF

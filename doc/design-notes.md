@@ -99,6 +99,38 @@ schematic; the records in `runs/` name their own runs.
   tt`, schematic of gs_cap). Where this memory sits was not traced. It goes with the size of the
   jump, and the one-code step of a dither showed none. `trim_halves` counts halves off by the
   0.1 % of `trim_change`, and `trim_landing` holds the landing half to 0.01 %.
+- **Bit-to-bit coupling in the drawn array.** The first floorplan gave every unit its own Metal4
+  track, and tracks under other bits' plates coupled the bits (309 fF from a4 to a5), enough to
+  make the code non-monotonic at 15 to 16 and 47 to 48 (carry 0.93 LSB). Bits 5 and 6 now fill
+  whole columns with their plates bridged on Metal5, and only bits 0 to 4 take tracks, in the
+  inner column pair.
+- **Step error of +0.86 LSB at 63 to 64.** Bits 0 to 4 carried 11 to 17 fF each above their
+  share, about 6 fF of it from each switch's drain drop running 0.44 um beside its gate drop.
+  The gate tracks moved next to the devices, the sources go straight to the rail, and bits 5 and
+  6 carry a Metal2 strip under their columns (3.8 and 5.0 um wide, set from the extraction) so
+  that their parasitics keep pace with the small bits'. The carry row now reads 0.105 to 0.154
+  LSB over 30 seeds at tt (`signoff run signoff/gs_cap.toml`, extracted). The carries into bit 4
+  (15 to 16, 79 to 80) are +0.45 and +0.47 LSB for banks A and B and are not judged; the code
+  stays monotonic.
+- **va and vb 15 fF apart.** Bank B's inner columns faced bank A's units where bank A's outer
+  columns faced the dummy ring. A dummy column in the middle of the array gives both the same
+  neighbours, and va and vb extract at 502 fF of wiring each.
+- **The drawn banks are 5 % heavier than the schematic with its wire loads.** Separate units with
+  the banks interleaved couple va to vb through the top-plate sidewalls (207 fF) and to VSS
+  through the fixed units' edges and the dummies (154 fF), and each trim unit gains about 2.7 fF.
+  C(64) extracted to 12.36 pF against 11.74 pF. Ten places of each bank's fixed part now stay
+  spare (86 fixed units, not 95), and f at tt reads -1.63 % with both drawn blocks extracted,
+  against -1.75 % on the schematic (`signoff sim signoff/gumsleep.toml osc`).
+- **Spares beside the ramp line shorted va to VSS.** Spares placed at both ends of a fixed column
+  met the column's top-plate strap where it leaves for the ramp line. The spares now sit only at
+  the far end of their columns, mirrored in x.
+- **Wire loads refused by the layout match.** The schematic's cparasitic wire loads are ideal
+  elements that no layout can hold, so LVS failed on them. They are gone from gs_cap.sp, which
+  gs_cap's extraction replaces in every bench.
+- **Ramp start of 0.40 mV with the extracted banks.** The release edge of the clamps is slower
+  with clampa and clampb at 53 and 50 fF of wiring, and the ramp runs further before the gate
+  passes 10 % of VDD: 0.395 mV at tt, 0.396 mV at ss_cold and 0.353 mV at ff_hot, against 0.14 mV
+  on the schematic (`signoff sim ... osc` at each corner).
 
 ## gs_iface
 
