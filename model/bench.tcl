@@ -217,7 +217,7 @@ proc bench::calibrate {dir} {
     }
     write [file join $dir calibrate.log] $output
     set figures [params::figures $output]
-    params::need $figures {code err f_hz} "the calibration run"
+    params::need $figures {code err f_hz fine_full_ppm fine_track_ppm track_err} "the calibration run"
     return $figures
 }
 
@@ -271,6 +271,8 @@ proc bench::run {} {
     set calibration [calibrate $dir]
     set code [dict get $calibration code]
     set f_model [dict get $calibration f_hz]
+    set fine_full [dict get $calibration fine_full_ppm]
+    set fine_track [dict get $calibration fine_track_ppm]
     set f_osc [oscillator $dir $code]
 
     clockmeas::emit c0_pf [expr {$c0 * 1e12}]
@@ -284,6 +286,10 @@ proc bench::run {} {
     clockmeas::emit cal_failed [dict get $calibration err]
     clockmeas::emit cal_err_pct [expr {($f_model / $nominal_hz - 1.0) * 100.0}]
     clockmeas::emit f_model_hz $f_model
+    clockmeas::emit fine_full_ppm $fine_full
+    clockmeas::emit fine_track_ppm $fine_track
+    clockmeas::emit fine_track_failed [dict get $calibration track_err]
+    clockmeas::emit fine_cal_ppm [expr {abs($fine_full) >= abs($fine_track) ? $fine_full : $fine_track}]
     clockmeas::emit f_osc_hz $f_osc
     clockmeas::emit agree_pct [expr {abs($f_model / $f_osc - 1.0) * 100.0}]
 }

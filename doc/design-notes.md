@@ -544,3 +544,19 @@ schematic; the records in `runs/` name their own runs.
   slow calibrates to code 12 and one 30 % fast to code 110, both without err. The bench works out
   each case's expectation from the model's period, and the out-of-reach cases are -30 % at ss_cold
   and +30 % at ff_hot, which end in err with the previous code kept.
+- **TRIM went back to the old pair after a calibration.** The CLK side copies a new pair two to
+  three CLK periods after the load, so TRIM showed the old pair for those periods once busy fell,
+  switching at a clk_ref edge unrelated to CLK. TRIM now shows the stored result until the copy.
+  This is a select between registers, not a sum.
+- **The first accumulator turn after a copy is one carry short.** The copy restarts the sum at 0
+  and forces base for that period, so a 128-period window holding the copy is off by one carry.
+  The benches take their averages from the eighth CLK rise after done.
+- **The 0.5 % window for each period no longer fits.** With the dither single periods are a code
+  apart, and base 60 at tt runs +0.52 % (`tclsh tb/run.tcl`). The bench holds each period between
+  the periods of the stored pair's two codes, to within 1 ppm.
+- **Tracking targets on a rounding tie.** A tracking target exactly between two codes made the
+  nearer code depend on one count. The bench's model targets sit at 0.3, 0.4 and 0.7 of a code.
+- **What is left after the fraction is the count.** With one count of error on c_n and c_(n+1)
+  the divider returns 109/128 at tt where the exact fraction is 108.4, so the dithered average of
+  the model sits at -28.7 ppm (tt), -19.6 ppm (ss_cold) and -0.4 ppm (ff_hot) with the corner
+  parameter files of the logic bench.
