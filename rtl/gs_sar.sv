@@ -3,16 +3,18 @@
 // approximation steps from code 64, MSB first, then the other code of the pair that brackets the
 // target. Of that pair, the code whose count lies nearer 62,500 goes out on result, and a serial
 // divider gives the lower code on base and the target's place between the two counts, in 128ths,
-// on fraction. A tracking run measures the stored pair again, moves it by one code where a third
-// measurement shows the target has left it, and renews result, base and fraction. err marks a run
-// whose counter saturated, whose osc stopped, whose final count lies outside 62,500 +/- 1 %, or a
-// tracking run that lost its pair.
+// on fraction. A tracking run measures the pair that gs_trim_hold keeps in the always-on domain
+// again, moves it by one code where a third measurement shows the target has left it, and renews
+// result, base and fraction. err marks a run whose counter saturated, whose osc stopped, whose
+// final count lies outside 62,500 +/- 1 %, or a tracking run that lost its pair or had none.
 module gs_sar (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       start,
     input  logic       track,
     input  logic       osc,
+    input  logic [6:0] pair_base,
+    input  logic       pair_stored,
     output logic [6:0] trial,
     output logic [6:0] result,
     output logic [6:0] base,
@@ -48,7 +50,7 @@ module gs_sar (
 
     logic osc_meta, osc_sync, osc_last;
     logic start_last, track_last;
-    logic tracking, paired;
+    logic tracking;
     logic clearing;
     logic [1:0] skipped;
     logic [5:0] periods;
@@ -128,7 +130,7 @@ module gs_sar (
     logic pair_done, beyond, lost;
     assign pair_done = tracking ? (step != 3'd0 && brackets) : (step == 3'd7);
     assign beyond = go_lower ? low == 7'd0 : go_higher && low == 7'd126;
-    assign lost = tracking && (!paired || (step == 3'd1 && beyond) || (step == 3'd2 && !brackets));
+    assign lost = tracking && (!pair_stored || (step == 3'd1 && beyond) || (step == 3'd2 && !brackets));
 
     // Divider, one bit a cycle. count holds the remainder and pair_count the divisor, and eight
     // quotient bits give fraction rounded to the nearest 128th.
@@ -146,7 +148,6 @@ module gs_sar (
             start_last <= 1'b0;
             track_last <= 1'b0;
             tracking <= 1'b0;
-            paired <= 1'b0;
             clearing <= 1'b0;
             skipped <= '0;
             periods <= '0;
@@ -176,8 +177,13 @@ module gs_sar (
 
             case (state)
                 // A rise of start begins a full run and a rise of track a tracking run, start
-                // first. Neither is looked at while busy. A tracking run without a pair from an
-                // earlier run goes straight to its decision, which refuses it.
+                // first. Neither is looked at while busy. A tracking run without a stored pair goes
+                // straight to its decision, which refuses it.
+                //
+                // pair_base and pair_stored come from always-on registers on clk_ref, and those
+                // load only at the clk_ref rise that takes a rise of this block's done, when it is
+                // in RELEASE. They are read here and in DECIDE only, so they never move during a
+                // run and need no synchroniser.
                 IDLE: begin
                     if (start_rise || track_rise) begin
                         busy <= 1'b1;
@@ -190,9 +196,9 @@ module gs_sar (
                         if (start_rise) begin
                             trial <= MIDDLE;
                             state <= SETTLE;
-                        end else if (paired) begin
-                            low <= base;
-                            trial <= base;
+                        end else if (pair_stored) begin
+                            low <= pair_base;
+                            trial <= pair_base;
                             state <= SETTLE;
                         end else begin
                             state <= DECIDE;
@@ -310,10 +316,9 @@ module gs_sar (
                 end
 
                 // done rises with busy still high and trial already equal to result. A run that
-                // ends in err leaves no pair to track and no fraction.
+                // ends in err leaves no fraction, and its done clears pair_stored in gs_trim_hold.
                 FINISH: begin
                     done <= 1'b1;
-                    paired <= !err;
                     if (err) fraction <= '0;
                     state <= RELEASE;
                 end

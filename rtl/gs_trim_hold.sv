@@ -2,7 +2,9 @@
 // and fraction once per rise of done without err, and toggles a flag that two flops carry into
 // the CLK domain. There the stored pair is copied, a seven-bit accumulator adds the fraction at
 // every CLK rise, and TRIM is base + 1 for the periods in which it carries and base otherwise.
-// While busy, TRIM is gs_sar's trial.
+// While busy, TRIM is gs_sar's trial. The stored base goes back to gs_sar as the pair of its next
+// tracking run, with pair_stored, which a done without err sets and a done with err clears, so
+// tracking survives a power-down of the switched domain.
 module gs_trim_hold (
     input  logic       clk_ref,
     input  logic       clk,
@@ -14,7 +16,9 @@ module gs_trim_hold (
     input  logic [6:0] result,
     input  logic [6:0] base,
     input  logic [6:0] fraction,
-    output logic [6:0] trim
+    output logic [6:0] trim,
+    output logic [6:0] pair_base,
+    output logic       pair_stored
 );
 
     // untrimmed
@@ -33,8 +37,10 @@ module gs_trim_hold (
             stored_result <= MIDDLE;
             stored_base <= MIDDLE;
             stored_fraction <= '0;
+            pair_stored <= 1'b0;
         end else begin
             done_last <= done;
+            if (done && !done_last) pair_stored <= !err;
             if (done && !done_last && !err) begin
                 stored_result <= result;
                 stored_base <= (fraction == 7'd0) ? result : base;
@@ -43,6 +49,9 @@ module gs_trim_hold (
             end
         end
     end
+
+    // Without a fraction gs_sar's base equals its result, so stored_base is always its base.
+    assign pair_base = stored_base;
 
     logic flag_meta, flag_sync, flag_seen;
     logic [6:0] held_base, held_fraction, sum, held_trim;

@@ -13,8 +13,8 @@ module calibrate;
     logic track = 1'b0;
     logic en = 1'b0;
 
-    wire [6:0] trial, result, base, fraction, trim;
-    wire busy, done, err, osc;
+    wire [6:0] trial, result, base, fraction, trim, pair_base;
+    wire busy, done, err, osc, pair_stored;
 
     gs_sar sar (
         .clk_ref(clk_ref),
@@ -22,6 +22,8 @@ module calibrate;
         .start(start),
         .track(track),
         .osc(osc),
+        .pair_base(pair_base),
+        .pair_stored(pair_stored),
         .trial(trial),
         .result(result),
         .base(base),
@@ -42,7 +44,9 @@ module calibrate;
         .result(result),
         .base(base),
         .fraction(fraction),
-        .trim(trim)
+        .trim(trim),
+        .pair_base(pair_base),
+        .pair_stored(pair_stored)
     );
 
     gumsleep_model model (

@@ -18,8 +18,8 @@ module gs_reset_tb;
     logic osc_on = 1'b0;
     always #15258 if (osc_on) osc = ~osc;
 
-    wire [6:0] trial, result, base, fraction, trim;
-    wire busy, done, err;
+    wire [6:0] trial, result, base, fraction, trim, pair_base;
+    wire busy, done, err, pair_stored;
 
     gs_sar sar (
         .clk_ref(clk_ref),
@@ -27,6 +27,8 @@ module gs_reset_tb;
         .start(start),
         .track(track),
         .osc(osc),
+        .pair_base(pair_base),
+        .pair_stored(pair_stored),
         .trial(trial),
         .result(result),
         .base(base),
@@ -48,17 +50,19 @@ module gs_reset_tb;
         .result(result),
         .base(base),
         .fraction(fraction),
-        .trim(trim)
+        .trim(trim),
+        .pair_base(pair_base),
+        .pair_stored(pair_stored)
     );
 
     int unknowns = 0;
 
     task automatic look(input string when);
-        logic [37:0] outputs;
+        logic [45:0] outputs;
         int found;
-        outputs = {trial, result, base, fraction, busy, done, err, trim};
+        outputs = {trial, result, base, fraction, busy, done, err, trim, pair_base, pair_stored};
         found = 0;
-        for (int i = 0; i < 38; i++)
+        for (int i = 0; i < 46; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) found++;
         unknowns += found;
         $display("%s: %0d unknown output bits", when, found);

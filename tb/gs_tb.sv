@@ -37,12 +37,18 @@ module gs_tb;
     wire [6:0] sar_trial, sar_result, sar_base, sar_fraction;
     wire sar_busy, sar_done, sar_err;
 
+    // stored pair, from the always-on side into gs_sar
+    wire [6:0] pair_base;
+    wire pair_stored;
+
     gs_sar sar (
         .clk_ref(clk_ref),
         .rst_n(sar_rst_n),
         .start(start),
         .track(track),
         .osc(osc),
+        .pair_base(pair_base),
+        .pair_stored(pair_stored),
         .trial(sar_trial),
         .result(sar_result),
         .base(sar_base),
@@ -89,7 +95,9 @@ module gs_tb;
         .result(iso_result),
         .base(iso_base),
         .fraction(iso_fraction),
-        .trim(trim)
+        .trim(trim),
+        .pair_base(pair_base),
+        .pair_stored(pair_stored)
     );
 
     // A disable restarts the placed clock low, with its next rise placed_gap_ns later.
@@ -169,9 +177,11 @@ module gs_tb;
     always @(posedge clk_ref) begin
         if (watching && watch_last) begin
             // reduction xor: Icarus' $isunknown reads any concatenation as unknown
-            if (^{sar_trial, sar_result, sar_base, sar_fraction, sar_busy, sar_done, sar_err, trim} === 1'bx)
-                fail($sformatf("an output is X or Z: trial %b result %b base %b fraction %b busy %b done %b err %b TRIM %b",
-                               sar_trial, sar_result, sar_base, sar_fraction, sar_busy, sar_done, sar_err, trim));
+            if (^{sar_trial, sar_result, sar_base, sar_fraction, sar_busy, sar_done, sar_err, trim, pair_base,
+                  pair_stored} === 1'bx)
+                fail($sformatf({"an output is X or Z: trial %b result %b base %b fraction %b busy %b done %b err %b",
+                                " TRIM %b pair_base %b pair_stored %b"}, sar_trial, sar_result, sar_base,
+                               sar_fraction, sar_busy, sar_done, sar_err, trim, pair_base, pair_stored));
             if (iso_done && !done_last) begin
                 done_rises++;
                 if (!iso_busy) fail("done rose while busy was low");
@@ -434,12 +444,14 @@ module gs_tb;
                  pair_text(), f_error_pct(iso_result), run_us, trials_text());
     endtask
 
-    // A tracking run from gs_sar's pair, 2.2 ms or less a measurement of 66 periods
+    // A tracking run from the pair stored in gs_trim_hold, 2.2 ms or less a measurement of 66
+    // periods
     task automatic tracking(input string name, input bit exact);
         case_name = name;
         if (source == FROM_MODEL) model_counts();
         else ideal_counts_to_reference();
-        track_reference(sar_base);
+        if (pair_stored !== 1'b1) fail("set-up: no pair stored");
+        track_reference(pair_base);
         run_once(10000.0, 1'b0, 1'b1);
         judge(exact);
         if (run_us > 2200.0 * measurements)
@@ -716,7 +728,19 @@ module gs_tb;
         repeat (100) @(posedge clk_ref);
         if (iso_busy || iso_done) fail("busy or done after the domain came back");
         check_periods("domain on, reset released");
-        refused("track after the domain came back");
+
+        // tracking from the always-on pair once the domain is back, the target moved within it
+        begin
+            int pair, fraction_before;
+            pair = pair_base;
+            fraction_before = expected_fraction;
+            model.scale = scale_at(pair, 0.5);
+            #200us;
+            tracking("track after the domain came back", 1'b0);
+            if (iso_base !== pair) fail($sformatf("pair moved from %0d to %0d", pair, iso_base));
+            if (iso_fraction === fraction_before) fail($sformatf("phi %0d/128 not renewed", iso_fraction));
+            check_dither("after the tracking run");
+        end
 
         // far from nominal: +-30 % at typical is within reach, and beyond at the extreme corners
         calibration("tt -30 %", "tt", 0.7, 1'b1);
@@ -931,6 +955,27 @@ module gs_tb;
         placed_load("load 0.5 ns after a CLK rise", 30, 62400, -0.5);
         placed_load("load at a CLK rise", 70, 62200, 0.0);
         placed_load("load 0.5 ns before a CLK rise", 100, 62300, 0.5);
+
+        // Always-on reset with a pair stored, the switched domain reset with it as at power-on.
+        // gs_trim_hold alone in reset would take gs_sar's done, still high, as a new one.
+        case_name = "always-on reset";
+        if (pair_stored !== 1'b1) fail("set-up: no pair stored");
+        @(negedge clk_ref) begin
+            hold_rst_n = 1'b0;
+            sar_rst_n = 1'b0;
+        end
+        #1;
+        if (pair_stored !== 1'b0 || pair_base !== 7'd64 || trim !== 7'd64)
+            fail($sformatf("in reset: pair_stored %b, pair_base %0d, TRIM %0d", pair_stored, pair_base, trim));
+        repeat (4) @(negedge clk_ref);
+        hold_rst_n = 1'b1;
+        sar_rst_n = 1'b1;
+        repeat (4) @(negedge clk_ref);
+        expected_code = 64;
+        expected_base = 64;
+        expected_fraction = 0;
+        refused("track after the always-on reset");
+        if (pair_stored !== 1'b0) fail("pair_stored set by a refused run");
 
         $display("failures = %0d", failures);
         $finish;

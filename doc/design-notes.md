@@ -560,3 +560,11 @@ schematic; the records in `runs/` name their own runs.
   the divider returns 109/128 at tt where the exact fraction is 108.4, so the dithered average of
   the model sits at -28.7 ppm (tt), -19.6 ppm (ss_cold) and -0.4 ppm (ff_hot) with the corner
   parameter files of the logic bench.
+- **Tracking runs were refused after every power-down.** The stored pair lived in gs_sar, in the
+  switched domain, so a tracking run at a crystal-on burst always ended in err and asked for a
+  full search. gs_trim_hold's always-on registers now hand their base and a pair_stored flag to
+  gs_sar, which a tracking run measures from. A rise of done with err clears the flag, so a
+  tracking run after a failed run is refused rather than measuring an older pair.
+- **A reset of gs_trim_hold alone stores gs_sar's last run again.** Its reset clears the copy of
+  done, so a done still high from a powered gs_sar looks like a new rise. The always-on reset and
+  the switched domain's come together at power-on, which the bench's reset case models.
