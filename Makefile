@@ -8,15 +8,16 @@ LOCKED  := $(wildcard signoff/*.limits.toml)
 IGEN    := build/layout/gs_igen.gds
 CAP     := build/layout/gs_cap.gds
 GDS     := $(IGEN) $(CAP)
+DITHER  := build/dither/dither_top.vvp
 
-.PHONY: osc sim test check signoff pending layout rules tc-sweep cost ci-time timestep drift-mc crossings line-parts logic flow plots clean
+.PHONY: osc sim test check signoff pending layout rules tc-sweep cost ci-time timestep dither-timestep drift-mc crossings line-parts logic flow plots clean
 
 # the whole oscillator at typical, with its figures
 osc: $(GDS)
 	signoff sim $(CONFIG) osc --corner tt
 
 # one bench at one corner: make sim BENCH=drift CORNER=ss_cold
-sim: $(GDS)
+sim: $(GDS) $(DITHER)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
@@ -25,7 +26,7 @@ test:
 # the whole check that CI runs
 check: test layout rules signoff pending
 
-signoff: $(GDS)
+signoff: $(GDS) $(DITHER)
 	@set -e; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config; \
@@ -50,6 +51,10 @@ cost: $(GDS)
 ci-time:
 	tclsh runs/ci_time.tcl
 
+# the dither bench at tt with the step cap and reltol halved, recorded in runs/dither_timestep.md
+dither-timestep: $(GDS) $(DITHER)
+	tclsh runs/dither_timestep.tcl > runs/dither_timestep.md
+
 # f against the step cap at typical, slow-cold and fast-cold, recorded in runs/timestep.md
 timestep: $(GDS)
 	tclsh runs/timestep.tcl > runs/timestep.md
@@ -73,6 +78,14 @@ line-parts: $(GDS)
 # gs_sar and gs_trim_hold: the self-checking bench and reset test in Icarus around the model
 logic:
 	tclsh tb/run.tcl
+
+# gs_trim_hold's Icarus image, which the dither bench's d_cosim loads from build/dither
+.PHONY: dither
+dither: $(DITHER)
+
+$(DITHER): benches/dither_top.sv rtl/gs_trim_hold.sv
+	mkdir -p build/dither
+	iverilog -g2012 -o $@ benches/dither_top.sv rtl/gs_trim_hold.sv
 
 # gs_sar and gs_trim_hold through the stock flow, timed at its slow and fast corners
 flow:

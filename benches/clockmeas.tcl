@@ -1,6 +1,6 @@
 # Clock figures from the waveforms that the oscillator benches write with wrdata.
 #
-# usage: tclsh benches/clockmeas.tcl MODE (osc untrim trim drift line ipd runt reenable stopped trimstep)
+# usage: tclsh benches/clockmeas.tcl MODE (osc untrim trim drift line ipd runt reenable stopped trimstep dither)
 # The files are read from $SIGNOFF_DIR; logic levels are judged at half of $SIGNOFF_VDDL.
 # Every figure is printed as "name = number"; anything missing or unreadable exits 1.
 
@@ -564,8 +564,124 @@ proc clockmeas::sample_before {time t} {
     return $low
 }
 
+# Trim dither between codes 63 and 64 from gs_trim_hold. v(window) is high over the measured
+# periods. Its first two windows each hold reference periods at one code, and its third the
+# dithered periods, up to the end of the run. Each half-period runs at the code its bank
+# latched, which is TRIM just before the edge that starts the half, since TRIM moves only after
+# CLK. Every dithered half is judged against the reference half of its code and level.
+proc clockmeas::dither {dir} {
+    set table [read_table [file join $dir dither.txt]]
+    set level [threshold]
+    set time [column $table time]
+    set clock [column $table v(clk)]
+    set window [column $table v(window)]
+    set bits {}
+    for {set bit 6} {$bit >= 0} {incr bit -1} { lappend bits [column $table v(trim$bit)] }
+    set rises [crossings $time $clock $level rise]
+    set falls [crossings $time $clock $level fall]
+
+    # windows
+    if {[lindex $window 0] >= $level} { fail "the window is open at the start of the run" }
+    set opens [crossings $time $window $level rise]
+    set closes [crossings $time $window $level fall]
+    if {[llength $opens] != 3 || [llength $closes] ni {2 3}} {
+        fail "the window opens [llength $opens] times and closes [llength $closes] times, not 3 times and 2 or 3"
+    }
+    lappend closes [lindex $time end]
+    set windows {}
+    foreach open $opens close [lrange $closes 0 2] {
+        if {$close <= $open} { fail "the window closes at $close before it opens at $open" }
+        lappend windows [list $open $close]
+    }
+
+    # halves of the whole periods in each window, as {level code length}
+    set groups {}
+    foreach span $windows {
+        lassign $span open close
+        set inside {}
+        foreach rise $rises {
+            if {$rise > $open && $rise <= $close} { lappend inside $rise }
+        }
+        set halves {}
+        foreach start [lrange $inside 0 end-1] end [lrange $inside 1 end] {
+            set middle {}
+            foreach fall $falls {
+                if {$fall > $start && $fall < $end} { lappend middle $fall }
+            }
+            if {[llength $middle] != 1} { fail "CLK falls [llength $middle] times in the period from $start" }
+            foreach edge [list $start [lindex $middle 0]] next [list [lindex $middle 0] $end] name {high low} {
+                set index [sample_before $time $edge]
+                set code 0
+                foreach values $bits {
+                    set code [expr {2 * $code + ([lindex $values $index] >= $level)}]
+                }
+                lappend halves [list $name $code [expr {$next - $edge}]]
+            }
+        }
+        lappend groups $halves
+    }
+
+    # Reference halves and periods of each code, and the largest change from one reference
+    # period to the next, which shows whether the clock had settled
+    set step 0.0
+    foreach halves [lrange $groups 0 1] {
+        set periods [expr {[llength $halves] / 2}]
+        if {$periods < 2} { fail "only $periods reference periods in a window, not 2" }
+        set code [lindex $halves 0 1]
+        foreach half $halves {
+            if {[lindex $half 1] != $code} { fail "a reference window holds codes $code and [lindex $half 1]" }
+        }
+        set previous ""
+        foreach {high low} $halves {
+            set length [expr {[lindex $high 2] + [lindex $low 2]}]
+            if {$previous ne ""} { set step [expr {max($step, abs($length / $previous - 1.0))}] }
+            set previous $length
+        }
+        if {$code ni {63 64}} { fail "a reference window is at code $code, not 63 or 64" }
+        if {[info exists count($code)]} { fail "both reference windows are at code $code" }
+        set count($code) $periods
+        foreach name {high low} {
+            set sum 0.0
+            foreach half $halves {
+                if {[lindex $half 0] eq $name} { set sum [expr {$sum + [lindex $half 2]}] }
+            }
+            set reference($code,$name) [expr {$sum / $periods}]
+        }
+        set period($code) [expr {$reference($code,high) + $reference($code,low)}]
+    }
+
+    # dithered periods
+    set halves [lindex $groups 2]
+    set periods [expr {[llength $halves] / 2}]
+    if {$periods < 8 || $periods % 2} { fail "$periods dithered periods, not an even number of 8 or more" }
+    set sum 0.0
+    set worst 0.0
+    set dithered(63) 0
+    set dithered(64) 0
+    foreach half $halves {
+        lassign $half name code length
+        if {$code ni {63 64}} { fail "a dithered $name half at [format %.6g $length] s is at code $code" }
+        incr dithered($code)
+        set sum [expr {$sum + $length}]
+        set worst [expr {max($worst, abs($length / $reference($code,$name) - 1.0))}]
+    }
+    set mean [expr {$sum / $periods}]
+    set centre [expr {($period(63) + $period(64)) / 2.0}]
+
+    emit dither_ppm [expr {($mean / $centre - 1.0) * 1e6}]
+    emit half_off_pct [expr {$worst * 100.0}]
+    emit period63_us [expr {$period(63) * 1e6}]
+    emit period64_us [expr {$period(64) * 1e6}]
+    emit reference_step_ppm [expr {$step * 1e6}]
+    emit reference63_periods $count(63)
+    emit reference64_periods $count(64)
+    emit dithered_periods $periods
+    emit dithered63_halves $dithered(63)
+    emit dithered64_halves $dithered(64)
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "clockmeas.tcl"} {
-    set modes {osc untrim trim drift line ipd runt reenable stopped trimstep}
+    set modes {osc untrim trim drift line ipd runt reenable stopped trimstep dither}
     if {[llength $argv] != 1 || [lindex $argv 0] ni $modes} {
         puts stderr "usage: tclsh benches/clockmeas.tcl ([join $modes |])"
         exit 2

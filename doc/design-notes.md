@@ -131,6 +131,17 @@ schematic; the records in `runs/` name their own runs.
   with clampa and clampb at 53 and 50 fF of wiring, and the ramp runs further before the gate
   passes 10 % of VDD: 0.395 mV at tt, 0.396 mV at ss_cold and 0.353 mV at ff_hot, against 0.14 mV
   on the schematic (`signoff sim ... osc` at each corner).
+- **TRIM edges couple into the ramping bank of the drawn gs_cap.** With the extracted banks, the
+  half a TRIM step lands in moves by up to 0.052 % at tt (`trimstep`, step 63 to 64 in a low
+  half), and in the dither bench at 63/64 the dithered halves lie up to 0.015 % off their code's
+  reference and the average 77 ppm off (`benches/dither.sp`, tt). With gs_cap's schematic the
+  same dither bench gives 0.0012 % and -8 ppm, and with transmission-gate latches on the schematic
+  0.0022 % and +7 ppm (`signoff sim` of the dither bench on configurations without gs_cap's layout
+  key), so the latches hold the code and the layout's wiring moves the ramp. Summed from the
+  extracted netlist, a 63 to 64 toggle of TRIM couples about +0.42 fC into vb, +0.56 fC into b6
+  and -0.29 to -0.53 fC into each of b0 to b5, through the trim_hv and tb tracks beside the bank's
+  tracks and the latch sources beside the bit lines. A bit line of an off bit is tied to the
+  ramp, so 0.1 fC there moves a half by about 0.0017 %.
 
 ## gs_iface
 
@@ -568,3 +579,25 @@ schematic; the records in `runs/` name their own runs.
 - **A reset of gs_trim_hold alone stores gs_sar's last run again.** Its reset clears the copy of
   done, so a done still high from a powered gs_sar looks like a new rise. The always-on reset and
   the switched domain's come together at power-on, which the bench's reset case models.
+
+## Dither bench
+
+- **Any XSPICE device drops ngspice's trtol from 7 to 1** for the whole circuit, which made the
+  d_cosim deck take a different step control from the other whole-circuit benches. The deck sets
+  `xtrtol=7`.
+- **Time reversal in Icarus's VPI shim.** At ss_cold a first stop that fell on the first CLK rise
+  ended the run with "time reversal ... in Icarus Shim VPI" after "XSPICE time is behind vtime";
+  the first stop now comes at 1 us, with CLK still. Its cause was not traced. A second one came at
+  a load: Icarus answered 88 ns after a rise with no SPICE event there, d_cosim (1 ns delay) cut
+  the step back to it, and ngspice's redo ended 0.7 ns before Icarus's time. With the d_cosim
+  delay at 60 ns, longer than the 50 ns step cap, d_cosim never cuts a step, and five runs at the
+  three corners went through.
+- **The pin fixture's TRIM sources are grounded sources** that a deck can alter but not replace,
+  so the control block copies each edge of gs_trim_hold's outputs into them as a 100 ns ramp.
+  TRIM reaches the pins about 110 to 140 ns after a CLK rise, not within a few ns as in the SoC.
+- **The effect of a TRIM edge on the extracted banks depends on when it lands.** With the pins
+  moving about 55 ns after the rise the dithered average read -77 ppm at tt, at about 140 ns
+  -139 ppm, and at 1 us -137 ppm (`signoff sim` of the bench with those edges). Halving the step
+  cap or reltol moves it by under 1 ppm (`runs/dither_timestep.md`).
+- **References still settling at ss_cold.** The reference periods there move by about 15 ppm a
+  period between rises 4 and 10, which goes into the average as tens of ppm.
