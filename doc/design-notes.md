@@ -142,6 +142,23 @@ schematic; the records in `runs/` name their own runs.
   and -0.29 to -0.53 fC into each of b0 to b5, through the trim_hv and tb tracks beside the bank's
   tracks and the latch sources beside the bit lines. A bit line of an off bit is tied to the
   ramp, so 0.1 fC there moves a half by about 0.0017 %.
+- **TRIM moved to a band of its own.** Each bank now has two bands: the bank band between the
+  array and the MOS row with the bit lines, ich, the clamp, the ramp and the latch clock, and a
+  latch band beyond the row with the latched gates, a VSS shield and the trim nets, each beside
+  its complement. The latches take their trim inputs on their outer pins, away from the bit
+  lines' diffusion. Bare source and drain pads of a latch faced each other across 0.58 um and
+  coupled its trim input into its stored node by 21 aF; a Metal1 finger over the gate between
+  them cuts that to about 1 aF. A gate drop run between them coupled the latch clock into the
+  stored node by 1.4 fF, a third of the node, so a closing latch pulled its high gates down by
+  over a volt, and a Metal2 line of the rail's net now runs there. The landing half moved by
+  0.0014 % at tt (0.052 % before) in `trimstep` on the extracted layout, and the carry row reads
+  0.060 to 0.096 LSB over 30 seeds (`signoff run signoff/gs_cap.toml`).
+- **The dither bench still misses with TRIM shielded.** On the shielded layout of an earlier cut
+  the dither bench read -89 ppm and 0.027 % at tt (-139 ppm and 0.051 % before), against -8 ppm
+  and 0.0012 % on gs_cap's schematic (`signoff sim` of the bench at tt, with the step cap halved
+  and reltol halved giving -87 and -89 ppm). What is left on the extracted banks, beyond the
+  trim wiring, was not found. This is the first recorded attempt at `dither_avg` and
+  `dither_halves`.
 
 ## gs_iface
 
