@@ -119,16 +119,8 @@ proc band {name y dir nets} {
     return [expr {$y + $dir * $::track_pitch * $index}]
 }
 
-proc band_for {bands net} {
-    foreach name $bands {
-        if {[dict exists $::tracks($name) $net]} { return $name }
-    }
-    error "no band of $bands has a track for $net"
-}
-
 # A drop joins (x, y) to the net's track: m2 from a pin on Metal2, m1 from Metal1 through a via1,
-# m4 from an array track on Metal4, and top from a TopMetal2 line through a stack of vias. A reach
-# only carries the track out to x.
+# m4 from an array track on Metal4, and top from a TopMetal2 line through a stack of vias.
 proc drop {band net x y {kind m2}} {
     if {$net eq ""} return
     if {![dict exists $::tracks($band) $net]} { error "band $band has no track for $net" }
@@ -137,36 +129,16 @@ proc drop {band net x y {kind m2}} {
 
 # ---- MOS rows -------------------------------------------------------------------------------
 
-# A row entry is a generator, a name, its sizes and the nets of its terminals, and optionally
-# "near" for a gate contact on the band's side. Every device takes its bulk from the row's rail.
-# With dir 1 the row stands above its band, with dir -1 it hangs below it, gate contacts away
-# from the band unless near. A source or drain drop must leave its pin away from the gate
-# contact, since it would pass the contact's Metal2 pad at 0.2 um.
-#
-# A near device also gets a Metal1 finger from its gate contact over the gate, between its
-# source and drain pads, and a Metal2 line of the rail's net from between the pads to the last
-# band, between the drops of its source and drain. The bare pads face each other across 0.58 um
-# and coupled a latch's trim input into its stored node by 21 aF, which the finger cuts to about
-# 1 aF. The line keeps the two drops apart over their run, and a gate drop there instead
-# coupled the latch clock into the stored node by 1.4 fF, a third of the node, so a closing
-# latch pulled its high gates down by over a volt.
+# A row entry is a generator, a name, its sizes and the nets of its terminals. Every device takes
+# its bulk from the row's rail. With dir 1 the row stands above its band, with dir -1 it hangs
+# below it, gate contacts away from the band in both.
 #
 # The generator sets its guard ring by the thin-oxide rules, which leaves the hv gates short
 # of pSD.i1 and pSD.j1. A diff_gate_space of 0.35 um moves the ring out to the 0.4 um they need.
 proc row_cell {entry dir} {
-    lassign $entry kind name sizes terminals gate
-    set far [expr {$gate eq "near" ? $dir < 0 : $dir > 0}]
-    set contacts [expr {$far ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    lassign $entry kind name sizes terminals
+    set contacts [expr {$dir > 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
     device $kind {*}$sizes {*}$contacts guard 1 diff_gate_space 0.35
-}
-
-proc row_height {entries dir} {
-    set height 0.0
-    foreach entry $entries {
-        lassign [outline [row_cell $entry $dir]] x1 y1 x2 y2
-        set height [expr {max($height, $y2 - $y1)}]
-    }
-    return $height
 }
 
 proc row_width {entries dir} {
@@ -186,14 +158,13 @@ proc row_nets {entries rail} {
     lsort -unique $nets
 }
 
-# Returns the row's far edge from its band. A terminal drops to the first of the bands that has a
-# track for its net, and the rail to the first band.
-proc mos_row {bands x y dir rail entries} {
+# returns the row's far edge from its band
+proc mos_row {band x y dir rail entries} {
     set rail_y [expr {$y + $dir * 0.8}]
     set base [expr {$y + $dir * 1.6}]
     set far $base
     set start $x
-    drop [lindex $bands 0] $rail [expr {$x - 0.8}] $rail_y m1
+    drop $band $rail [expr {$x - 0.8}] $rail_y m1
     foreach entry $entries {
         lassign $entry kind name sizes terminals
         set cell [row_cell $entry $dir]
@@ -209,23 +180,13 @@ proc mos_row {bands x y dir rail entries} {
                 wire metal2 0.2 $px $py $px $rail_y
                 via via1 $px $rail_y
             } else {
-                drop [band_for $bands $net] $net $px $py
+                drop $band $net $px $py
             }
             # The generator's source and drain pads on a 0.3 um finger are 0.063 um2 (M1.d).
             if {$terminal ne "G" && [dict get $sizes w] < 0.4} {
                 rect metal1 [expr {$px - 0.15}] [expr {$py + 0.105 * $dir}] \
                     [expr {$px + 0.15}] [expr {$py - 0.25 * $dir}]
             }
-        }
-        # gate finger and shield of a near device
-        if {[lindex $entry 4] eq "near"} {
-            lassign [pin $cell G] gate_x gate_y
-            set gate_x [expr {$gate_x + $shift_x}]
-            set gate_y [expr {$gate_y + $shift_y}]
-            set pad_y [expr {[lindex [pin $cell S] 1] + $shift_y}]
-            set toward [expr {$gate_y > $pad_y ? 1 : -1}]
-            rect metal1 [expr {$gate_x - 0.1}] $gate_y [expr {$gate_x + 0.1}] [expr {$pad_y - $toward * 0.25}]
-            drop [lindex $bands end] $rail $gate_x [expr {$pad_y - $toward * 0.065}]
         }
         # guard ring corner: the well's margin plus half the ring
         set margin [expr {$kind eq "sg13_hv_pmos" ? 0.77 : 0.46}]
@@ -320,10 +281,7 @@ proc plate_net {c r} {
 # ---- Trim switches, latches and steering ------------------------------------------------------
 
 # Steering and clamp nearest the spines, then each bit's group: latch for the switch gate,
-# switch, tie, latch for the tie gate. The latches take their trim and complement on their outer
-# pins, so no latch source stands beside a bit line's or the ramp's diffusion. Their gate
-# contacts face the array, so the latch clock reaches them from the bank band and their source
-# and drain drop to the latch band.
+# switch, tie, latch for the tie gate.
 proc bank_row {s} {
     set ramp v$s
     set latch latch$s
@@ -334,10 +292,10 @@ proc bank_row {s} {
     foreach k {6 5 3 1 0 2 4} {
         set switch [switch $k {6 {list w 2 l 0.5} 5 {list w 1 l 0.5} default {list w 0.5 l 0.5}}]
         lappend entries \
-            [list sg13_hv_nmos MLS$k$s {w 0.5 l 0.5} [list D trim_hv$k G $latch S s$k$s] near] \
+            [list sg13_hv_nmos MLS$k$s {w 0.5 l 0.5} [list D s$k$s G $latch S trim_hv$k]] \
             [list sg13_hv_nmos MT$k$s $switch [list D $s$k G s$k$s S VSS]] \
             [list sg13_hv_nmos MR$k$s {w 0.5 l 0.5} [list D $s$k G r$k$s S $ramp]] \
-            [list sg13_hv_nmos MLR$k$s {w 0.5 l 0.5} [list D r$k$s G $latch S tb$k] near]
+            [list sg13_hv_nmos MLR$k$s {w 0.5 l 0.5} [list D r$k$s G $latch S tb$k]]
     }
     return $entries
 }
@@ -387,21 +345,15 @@ set middle_x [site_x 14]
 set array_bottom [expr {[row_y -1] - 4.055}]
 set array_top [expr {[row_y 16] + 4.055}]
 
-# Each bank has two bands. The bank band, between the array and the MOS row, holds the bit lines
-# nearest the array, then ich, the clamp, the ramp and the latch clock. The latch band, beyond
-# the row, holds the latched gates nearest the row and a VSS shield, then the trim nets with
-# each complement beside its bit. TRIM toggles while a bank ramps, and with its tracks and drops
-# on the far side of the row nothing of TRIM runs beside a ramp or bit-line wire.
+# bank bands, bit lines nearest the array
 proc bank_nets {s} {
-    list ${s}6 VSS ${s}5 - ${s}4 - ${s}3 - ${s}2 - ${s}1 - ${s}0 - ich \
-        [expr {$s eq "a" ? "ph" : "phb"}] clamp$s - v$s - latch$s
-}
-
-proc latch_nets {s} {
     set locals {}
     foreach k {6 5 4 3 2 1 0} { lappend locals s$k$s r$k$s }
-    set nets [list $locals VSS]
-    foreach k {6 5 4 3 2 1 0} { lappend nets trim_hv$k tb$k }
+    set nets [list ${s}6 VSS ${s}5 - ${s}4 - ${s}3 - ${s}2 - ${s}1 - ${s}0 - ich \
+                  [expr {$s eq "a" ? "ph" : "phb"}] clamp$s - v$s - latch$s]
+    foreach k {6 5 4 3 2 1 0} { lappend nets trim_hv$k }
+    foreach k {6 5 4 3 2 1 0} { lappend nets tb$k }
+    lappend nets $locals
     return $nets
 }
 
@@ -410,14 +362,10 @@ set entries [bank_row a]
 set lead [row_width [lrange $entries 0 5] -1]
 set groups [row_width [lrange $entries 6 29] -1]
 set bank_x [expr {$middle_x - $lead - ($groups - 1.0) / 2.0}]
-foreach {s dir edge} [list a -1 $array_bottom b 1 $array_top] {
-    set name [string toupper $s]
-    set y [band $name [expr {$edge + $dir * 0.85}] $dir [bank_nets $s]]
-    set far [expr {$y + $dir * (1.6 + [row_height [bank_row $s] $dir])}]
-    band L$name [expr {$far + $dir * 0.85}] $dir [latch_nets $s]
-    mos_row [list $name L$name] $bank_x $y $dir VSS [bank_row $s]
-    drop L$name VSS [expr {$bank_x + $lead + $groups}] $far reach
-}
+set y [band A [expr {$array_bottom - 0.85}] -1 [bank_nets a]]
+mos_row A $bank_x $y -1 VSS [bank_row a]
+set y [band B [expr {$array_top + 0.85}] 1 [bank_nets b]]
+mos_row B $bank_x $y 1 VSS [bank_row b]
 
 # logic rows to the left of the spines, each above its band
 set logic_rows {inverters VSS clamp_a VSS clamp_b VSS inverters_p VDD pull_ups VDD}
@@ -429,7 +377,7 @@ foreach {name rail} $logic_rows {
 foreach {name rail} $logic_rows { lappend plan $name [row_nets [set $name] $rail] $rail }
 
 # spines for the nets found in more than one band
-set band_nets [list A [bank_nets a] B [bank_nets b] LA [latch_nets a] LB [latch_nets b]]
+set band_nets [list A [bank_nets a] B [bank_nets b]]
 foreach {name nets rail} $plan { lappend band_nets $name $nets }
 foreach {name nets} $band_nets {
     foreach net [lsort -unique $nets] { if {$net ne "-"} { incr bands_of($net) } }
@@ -632,7 +580,6 @@ foreach name $bands {
             m2 { wire metal2 0.2 $x $y $x $track_y; via via2 $x $track_y }
             m4 { wire metal4 0.3 $x $y $x $track_y; via via3 $x $track_y }
             top { stack $x $track_y $y }
-            reach {}
         }
     }
 }

@@ -152,13 +152,39 @@ schematic; the records in `runs/` name their own runs.
   stored node by 1.4 fF, a third of the node, so a closing latch pulled its high gates down by
   over a volt, and a Metal2 line of the rail's net now runs there. The landing half moved by
   0.0014 % at tt (0.052 % before) in `trimstep` on the extracted layout, and the carry row reads
-  0.060 to 0.096 LSB over 30 seeds (`signoff run signoff/gs_cap.toml`).
+  0.060 to 0.096 LSB over 30 seeds (`signoff run signoff/gs_cap.toml`). In the whole CI run of
+  that layout (7b3cd95, `runs/ci_time.md`) the dither bench read -27.9, -10.2 and -37.3 ppm and
+  0.011, 0.0042 and 0.018 %, but ramp_start rose to 0.60 mV at tt (0.395 mV before) and
+  ramp_start_mc to 0.63 mV, and ngspice stopped at Q1 of gs_igen in `drift` at tt and `line` at
+  ff_hot. The drawn gs_cap went back to the layout before the shielding, and the shielded one
+  waits for the cause of the higher ramp start.
 - **The dither bench still misses with TRIM shielded.** On the shielded layout of an earlier cut
   the dither bench read -89 ppm and 0.027 % at tt (-139 ppm and 0.051 % before), against -8 ppm
   and 0.0012 % on gs_cap's schematic (`signoff sim` of the bench at tt, with the step cap halved
   and reltol halved giving -87 and -89 ppm). What is left on the extracted banks, beyond the
   trim wiring, was not found. This is the first recorded attempt at `dither_avg` and
   `dither_halves`.
+- **A bit switched off at a swap still carries part of its ramp.** At a swap the bank just clamped
+  takes the new code, and a bit that it switches off lets the rest of its ramp voltage go through
+  its tie over some 50 ns, after the other bank is released. Beside the other bank's bit 6 (82 fF
+  of plate edge) that shortened the next half-period by 1.7 ns whenever the code had changed;
+  removing that capacitance alone in a simulation removed 95 % of the effect. With the shielded
+  layout as committed the dither bench read -27.9 ppm and 0.0113 % at tt. Trading bank B's four
+  bit-6 columns with its outer fixed columns (in `proc site`, columns 5, 7, 20 and 22 with 1, 3,
+  24 and 26), so that neither bank's bit 6 stands beside the other's, and retuning the ballast
+  strips per net (a5 3.8, b5 3.8, a6 4.3, b6 2.1 um), gave -0.18 ppm and 0.00067 % at tt
+  (-0.009 ppm with reltol halved), landing_half_pct 0.0012 % and carries of 0.059 to 0.099 LSB,
+  with DRC and LVS clean (`signoff sim` of the dither and trimstep benches at tt, `signoff run
+  signoff/gs_cap.toml`). That second attempt was run at tt only and sits on the shielded layout,
+  so it is not in the drawn gs_cap: the ramp start and the dither bench at ss_cold and ff_hot come
+  first.
+- **The logic bench ran past its 10 minutes in CI.** With the fraction and tracking cases it takes
+  6 to 6.5 min alone and ran out of time beside the whole-circuit runs of CI of 7b3cd95. It now
+  has 20 minutes.
+- **The dither deck cannot see an aborted transient.** One run at tt stopped at Q1 of gs_igen with
+  'timestep too small' at 5.56 us, and the deck's stop and resume loop went on without progress
+  until signoff's 30 min time-out. Runs with the cap at 25 ns and with reltol halved went through,
+  and later runs of the same deck did too.
 
 ## gs_iface
 
