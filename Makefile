@@ -5,19 +5,16 @@ BENCH   ?= osc
 CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED  := $(wildcard signoff/*.limits.toml)
-IGEN    := build/layout/gs_igen.gds
-CAP     := build/layout/gs_cap.gds
-GDS     := $(IGEN) $(CAP)
-DITHER  := build/dither/dither_top.vvp
+GDS     := build/layout/gs_igen.gds
 
-.PHONY: osc sim test check signoff pending layout rules tc-sweep cost ci-time timestep dither-timestep drift-mc crossings line-parts logic flow plots clean
+.PHONY: osc sim test check signoff pending layout rules tc-sweep cost ci-time timestep drift-mc crossings line-parts logic flow plots clean
 
 # the whole oscillator at typical, with its figures
 osc: $(GDS)
 	signoff sim $(CONFIG) osc --corner tt
 
 # one bench at one corner: make sim BENCH=drift CORNER=ss_cold
-sim: $(GDS) $(DITHER)
+sim: $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
@@ -26,7 +23,7 @@ test:
 # the whole check that CI runs
 check: test layout rules signoff pending
 
-signoff: $(GDS) $(DITHER)
+signoff: $(GDS)
 	@set -e; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config; \
@@ -50,10 +47,6 @@ cost: $(GDS)
 # wall time and CPU of a whole .ci/run in a clean clone of HEAD, recorded in runs/ci_time.md
 ci-time:
 	tclsh runs/ci_time.tcl
-
-# the dither bench at tt with the step cap and reltol halved, recorded in runs/dither_timestep.md
-dither-timestep: $(GDS) $(DITHER)
-	tclsh runs/dither_timestep.tcl > runs/dither_timestep.md
 
 # f against the step cap at typical, slow-cold and fast-cold, recorded in runs/timestep.md
 timestep: $(GDS)
@@ -79,14 +72,6 @@ line-parts: $(GDS)
 logic:
 	tclsh tb/run.tcl
 
-# gs_trim_hold's Icarus image, which the dither bench's d_cosim loads from build/dither
-.PHONY: dither
-dither: $(DITHER)
-
-$(DITHER): benches/dither_top.sv rtl/gs_trim_hold.sv
-	mkdir -p build/dither
-	iverilog -g2012 -o $@ benches/dither_top.sv rtl/gs_trim_hold.sv
-
 # gs_sar and gs_trim_hold through the stock flow, timed at its slow and fast corners
 flow:
 	tclsh flow/run.tcl
@@ -100,22 +85,15 @@ plots:
 clean:
 	rm -rf build
 
-# gs_igen drawn in Magic, with EXTBlock then added over its rppd units, and gs_cap
+# gs_igen drawn in Magic, with EXTBlock then added over its rppd units
 layout: $(GDS)
 
-$(IGEN): layout/gs_igen.tcl layout/extblock.tcl
+$(GDS): layout/gs_igen.tcl layout/extblock.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gs_igen.tcl < /dev/null > build/layout/magic.log 2>&1
 	tclsh layout/extblock.tcl $@
 
-$(CAP): layout/gs_cap.tcl
-	mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gs_cap.tcl < /dev/null > build/layout/gs_cap.log 2>&1
-	test -s $@
-
-# LU.b and wide-metal spacing of the drawn blocks, measured by our own script
+# LU.b and wide-metal spacing of the drawn gs_igen, measured by our own script
 rules: $(GDS)
 	tclsh layout/rules.tcl build/layout/gs_igen.gds gs_igen
-	tclsh layout/rules.tcl build/layout/gs_cap.gds gs_cap

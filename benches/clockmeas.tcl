@@ -1,6 +1,6 @@
 # Clock figures from the waveforms that the oscillator benches write with wrdata.
 #
-# usage: tclsh benches/clockmeas.tcl MODE (osc untrim trim drift line ipd runt reenable stopped trimstep dither)
+# usage: tclsh benches/clockmeas.tcl MODE (osc untrim trim drift line ipd runt reenable stopped trimstep)
 # The files are read from $SIGNOFF_DIR; logic levels are judged at half of $SIGNOFF_VDDL.
 # Every figure is printed as "name = number"; anything missing or unreadable exits 1.
 
@@ -413,8 +413,8 @@ proc clockmeas::step_periods {rises first last code} {
     for {set k $first} {$k < $last} {incr k} {
         lappend periods [expr {[lindex $rises [expr {$k + 1}]] - [lindex $rises $k]}]
     }
-    if {[llength $periods] < 3} {
-        fail "only [llength $periods] CLK periods at code $code after the step, not 3"
+    if {[llength $periods] < 4} {
+        fail "only [llength $periods] CLK periods at code $code after the step, not 4"
     }
     set a [lindex $periods end-1]
     set b [lindex $periods end]
@@ -446,26 +446,21 @@ proc clockmeas::landing {rises t} {
     return $found
 }
 
-# index of the CLK half-period holding time t, in a list of edges
+# the CLK half-period holding time t, as its length and the time from its first edge to t
 proc clockmeas::landing_half {edges t} {
-    set found -1
-    set index 0
+    set before ""
+    set after ""
     foreach edge $edges {
-        if {$edge <= $t} { set found $index }
-        incr index
+        if {$edge <= $t} { set before $edge } elseif {$after eq ""} { set after $edge }
     }
-    if {$found < 0 || $found + 1 >= [llength $edges]} { fail "no CLK edge on both sides of the trim step at $t" }
-    return $found
+    if {$before eq "" || $after eq ""} { fail "no CLK edge on both sides of the trim step at $t" }
+    return [list [expr {$after - $before}] [expr {$t - $before}]]
 }
 
-# Trim code stepped 64, 0, 64, 63, 64, each step at 70 % of a half-period. TRIM6 moves at every
-# step, so its crossings once the clock runs time the steps; it also rises with the supplies at
-# power-on. Each bank latches TRIM while it is clamped, so the half a step lands in should run
-# whole at the old code and every later half at the new one. Halves are judged against the
-# settled high or low half of their code, taken from the last period before the next step, and
-# one off by more than step_tol counts as disturbed.
+# Trim code 64 to 0 and back while a bank ramps. TRIM6 is the only pin that moves between the
+# two codes, so its crossings once the clock runs time both steps. It also rises with the
+# supplies at power-on.
 proc clockmeas::trimstep {dir} {
-    variable step_tol
     set table [read_table [file join $dir trimstep.txt]]
     set level [threshold]
     set time [column $table time]
@@ -473,215 +468,42 @@ proc clockmeas::trimstep {dir} {
     set trim [column $table v(trim6)]
     set rises [crossings $time $clock $level rise]
     if {[llength $rises] == 0} { fail "CLK never rises" }
-    set falls [crossings $time $clock $level fall]
-    set edges [lsort -real [concat $rises $falls]]
-    set steps {}
-    foreach direction {fall rise} {
-        foreach t [crossings $time $trim $level $direction] {
-            if {$t > [lindex $rises 0]} { lappend steps [list $t $direction] }
-        }
+    set edges [lsort -real [concat $rises [crossings $time $clock $level fall]]]
+    set down {}
+    set up {}
+    foreach t [crossings $time $trim $level fall] {
+        if {$t > [lindex $rises 0]} { lappend down $t }
     }
-    set steps [lsort -real -index 0 $steps]
-    set directions {}
-    foreach step $steps { lappend directions [lindex $step 1] }
-    if {$directions ne {fall rise fall rise}} {
-        fail "TRIM6 moves [llength $steps] times while CLK runs ([join $directions {, }]), not fall, rise, fall, rise"
+    foreach t [crossings $time $trim $level rise] {
+        if {$t > [lindex $rises 0]} { lappend up $t }
     }
-    set codes {64 0 64 63 64}
+    if {[llength $down] != 1 || [llength $up] != 1} {
+        fail "TRIM6 falls [llength $down] and rises [llength $up] times while CLK runs, not once each"
+    }
+    set down [lindex $down 0]
+    set up [lindex $up 0]
+    if {$up <= $down} { fail "TRIM6 rises before it falls" }
 
-    # periods and settled halves of each code segment
-    set count 0
-    set worst 0.0
-    set segments {}
-    for {set k 0} {$k < 4} {incr k} {
-        set t [lindex $steps $k 0]
-        set first [landing $rises $t]
-        if {$k < 3} {
-            set last [landing $rises [lindex $steps [expr {$k + 1}] 0]]
-        } else {
-            set last [expr {[llength $rises] - 1}]
-        }
-        set code [lindex $codes [expr {$k + 1}]]
-        lassign [step_periods $rises $first $last $code] settled periods_off period_worst
-        set count [expr {max($count, $periods_off)}]
-        set worst [expr {max($worst, $period_worst)}]
-        set end [lindex $rises $last]
-        set start [lindex $rises [expr {$last - 1}]]
-        set middle ""
-        foreach fall $falls {
-            if {$fall > $start && $fall < $end} { set middle $fall }
-        }
-        if {$middle eq ""} { fail "no CLK fall in the last period at code $code" }
-        dict set reference $code [list [expr {$middle - $start}] [expr {$end - $middle}]]
-        dict set settled_period $code $settled
-        lappend segments [list $t $code $end]
-    }
+    # down to code 0 up to the period of the second step, then up to code 64 to the end
+    set down_first [landing $rises $down]
+    set up_first [landing $rises $up]
+    lassign [step_periods $rises $down_first $up_first 0] period0 down_count down_worst
+    lassign [step_periods $rises $up_first [expr {[llength $rises] - 1}] 64] period64 up_count up_worst
+    lassign [landing_half $edges $down] down_half down_elapsed
+    lassign [landing_half $edges $up] up_half up_elapsed
 
-    # the landing half at the old code, every later half of the segment at the new one
-    set disturbed 0
-    set landing_worst 0.0
-    set half_worst 0.0
-    set k 0
-    foreach segment $segments {
-        lassign $segment t code end
-        set old [lindex $codes $k]
-        set index [landing_half $edges $t]
-        set high [expr {[lsearch -exact -real $rises [lindex $edges $index]] >= 0}]
-        set length [expr {[lindex $edges [expr {$index + 1}]] - [lindex $edges $index]}]
-        set expected [lindex [dict get $reference $old] [expr {$high ? 0 : 1}]]
-        set landing_worst [expr {max($landing_worst, abs($length / $expected - 1.0))}]
-        for {set h [expr {$index + 1}]} {$h + 1 < [llength $edges] && [lindex $edges [expr {$h + 1}]] <= $end + 1e-12} {incr h} {
-            set high [expr {[lsearch -exact -real $rises [lindex $edges $h]] >= 0}]
-            set length [expr {[lindex $edges [expr {$h + 1}]] - [lindex $edges $h]}]
-            set expected [lindex [dict get $reference $code] [expr {$high ? 0 : 1}]]
-            set off [expr {abs($length / $expected - 1.0)}]
-            set half_worst [expr {max($half_worst, $off)}]
-            if {$off > $step_tol} { incr disturbed }
-        }
-        incr k
-    }
-
-    emit disturbed_periods $count
-    emit worst_pct $worst
-    emit disturbed_halves $disturbed
-    emit landing_half_pct [expr {$landing_worst * 100.0}]
-    emit half_worst_pct [expr {$half_worst * 100.0}]
-    foreach code {64 63 0} {
-        emit half${code}_us [expr {[dict get $settled_period $code] / 2.0 * 1e6}]
-    }
-}
-
-# index of the last sample before time t
-proc clockmeas::sample_before {time t} {
-    set low 0
-    set high [expr {[llength $time] - 1}]
-    if {[lindex $time 0] >= $t} { fail "no sample before $t" }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $time $middle] < $t} { set low $middle } else { set high $middle }
-    }
-    if {[lindex $time $high] < $t} { return $high }
-    return $low
-}
-
-# Trim dither between codes 63 and 64 from gs_trim_hold. v(window) is high over the measured
-# periods. Its first two windows each hold reference periods at one code, and its third the
-# dithered periods, up to the end of the run. Each half-period runs at the code its bank
-# latched, which is TRIM just before the edge that starts the half, since TRIM moves only after
-# CLK. Every dithered half is judged against the reference half of its code and level.
-proc clockmeas::dither {dir} {
-    set table [read_table [file join $dir dither.txt]]
-    set level [threshold]
-    set time [column $table time]
-    set clock [column $table v(clk)]
-    set window [column $table v(window)]
-    set bits {}
-    for {set bit 6} {$bit >= 0} {incr bit -1} { lappend bits [column $table v(trim$bit)] }
-    set rises [crossings $time $clock $level rise]
-    set falls [crossings $time $clock $level fall]
-
-    # windows
-    if {[lindex $window 0] >= $level} { fail "the window is open at the start of the run" }
-    set opens [crossings $time $window $level rise]
-    set closes [crossings $time $window $level fall]
-    if {[llength $opens] != 3 || [llength $closes] ni {2 3}} {
-        fail "the window opens [llength $opens] times and closes [llength $closes] times, not 3 times and 2 or 3"
-    }
-    lappend closes [lindex $time end]
-    set windows {}
-    foreach open $opens close [lrange $closes 0 2] {
-        if {$close <= $open} { fail "the window closes at $close before it opens at $open" }
-        lappend windows [list $open $close]
-    }
-
-    # halves of the whole periods in each window, as {level code length}
-    set groups {}
-    foreach span $windows {
-        lassign $span open close
-        set inside {}
-        foreach rise $rises {
-            if {$rise > $open && $rise <= $close} { lappend inside $rise }
-        }
-        set halves {}
-        foreach start [lrange $inside 0 end-1] end [lrange $inside 1 end] {
-            set middle {}
-            foreach fall $falls {
-                if {$fall > $start && $fall < $end} { lappend middle $fall }
-            }
-            if {[llength $middle] != 1} { fail "CLK falls [llength $middle] times in the period from $start" }
-            foreach edge [list $start [lindex $middle 0]] next [list [lindex $middle 0] $end] name {high low} {
-                set index [sample_before $time $edge]
-                set code 0
-                foreach values $bits {
-                    set code [expr {2 * $code + ([lindex $values $index] >= $level)}]
-                }
-                lappend halves [list $name $code [expr {$next - $edge}]]
-            }
-        }
-        lappend groups $halves
-    }
-
-    # Reference halves and periods of each code, and the largest change from one reference
-    # period to the next, which shows whether the clock had settled
-    set step 0.0
-    foreach halves [lrange $groups 0 1] {
-        set periods [expr {[llength $halves] / 2}]
-        if {$periods < 2} { fail "only $periods reference periods in a window, not 2" }
-        set code [lindex $halves 0 1]
-        foreach half $halves {
-            if {[lindex $half 1] != $code} { fail "a reference window holds codes $code and [lindex $half 1]" }
-        }
-        set previous ""
-        foreach {high low} $halves {
-            set length [expr {[lindex $high 2] + [lindex $low 2]}]
-            if {$previous ne ""} { set step [expr {max($step, abs($length / $previous - 1.0))}] }
-            set previous $length
-        }
-        if {$code ni {63 64}} { fail "a reference window is at code $code, not 63 or 64" }
-        if {[info exists count($code)]} { fail "both reference windows are at code $code" }
-        set count($code) $periods
-        foreach name {high low} {
-            set sum 0.0
-            foreach half $halves {
-                if {[lindex $half 0] eq $name} { set sum [expr {$sum + [lindex $half 2]}] }
-            }
-            set reference($code,$name) [expr {$sum / $periods}]
-        }
-        set period($code) [expr {$reference($code,high) + $reference($code,low)}]
-    }
-
-    # dithered periods
-    set halves [lindex $groups 2]
-    set periods [expr {[llength $halves] / 2}]
-    if {$periods < 8 || $periods % 2} { fail "$periods dithered periods, not an even number of 8 or more" }
-    set sum 0.0
-    set worst 0.0
-    set dithered(63) 0
-    set dithered(64) 0
-    foreach half $halves {
-        lassign $half name code length
-        if {$code ni {63 64}} { fail "a dithered $name half at [format %.6g $length] s is at code $code" }
-        incr dithered($code)
-        set sum [expr {$sum + $length}]
-        set worst [expr {max($worst, abs($length / $reference($code,$name) - 1.0))}]
-    }
-    set mean [expr {$sum / $periods}]
-    set centre [expr {($period(63) + $period(64)) / 2.0}]
-
-    emit dither_ppm [expr {($mean / $centre - 1.0) * 1e6}]
-    emit half_off_pct [expr {$worst * 100.0}]
-    emit period63_us [expr {$period(63) * 1e6}]
-    emit period64_us [expr {$period(64) * 1e6}]
-    emit reference_step_ppm [expr {$step * 1e6}]
-    emit reference63_periods $count(63)
-    emit reference64_periods $count(64)
-    emit dithered_periods $periods
-    emit dithered63_halves $dithered(63)
-    emit dithered64_halves $dithered(64)
+    emit disturbed_periods [expr {max($down_count, $up_count)}]
+    emit worst_pct [expr {max($down_worst, $up_worst)}]
+    emit down_half_us [expr {$down_half * 1e6}]
+    emit down_elapsed_us [expr {$down_elapsed * 1e6}]
+    emit up_half_us [expr {$up_half * 1e6}]
+    emit up_elapsed_us [expr {$up_elapsed * 1e6}]
+    emit half64_us [expr {$period64 / 2.0 * 1e6}]
+    emit half0_us [expr {$period0 / 2.0 * 1e6}]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "clockmeas.tcl"} {
-    set modes {osc untrim trim drift line ipd runt reenable stopped trimstep dither}
+    set modes {osc untrim trim drift line ipd runt reenable stopped trimstep}
     if {[llength $argv] != 1 || [lindex $argv 0] ni $modes} {
         puts stderr "usage: tclsh benches/clockmeas.tcl ([join $modes |])"
         exit 2

@@ -26,7 +26,7 @@ VT2 t2 0 0
 VT1 t1 0 0
 VT0 t0 0 0
 
-XCAP vdd 0 ich ph phb rst t6 t5 t4 t3 t2 t1 t0 va vb gs_cap
+XCAP vdd 0 ich ph phb t6 t5 t4 t3 t2 t1 t0 va vb gs_cap
 XCMPA vdd 0 en va vth biasa ca gs_comp
 XCMPB vdd 0 en vb vth biasb cb gs_comp
 XLATCH vdd 0 ca cb rst ph phb ck gs_latch

@@ -1,4 +1,4 @@
-* gumsleep trim code stepped 64, 0, 64, 63, 64 while a bank ramps
+* gumsleep trim code stepped from 64 to 0 and back while a bank ramps
 .include spice/gumsleep.sp
 .include benches/pins.inc
 
@@ -13,7 +13,10 @@ let level = supply[3]
 let half = level / 2
 let cap = @vstepcap[dc]
 
-* one period at code 64 to place the first step
+* code of the step; pins.inc holds the first one
+let other = 0
+
+* one period at code 64 to place the step
 stop when v(clk) gt $&half
 tran 50n 1m 0 $&cap
 let first = time[length(time) - 1]
@@ -26,20 +29,23 @@ resume
 delete all
 let now = time[length(time) - 1]
 
-* Each step lands at 70 % of a half-period: 64 to 0 and 64 to 63 in a high half, 0 to 64 and
-* 63 to 64 in a low half. The static sources of pins.inc become PWL here, and each input ramps
-* over 100 ns (two steps of the 50 ns cap) because an edge altered into a running transient gets
-* no breakpoint. TRIM6 moves at every step and TRIM5 to TRIM0 only into and out of code 63.
+* Step every bit to the other code at 70 % of the high half that starts now. The static sources
+* of pins.inc become PWL here, and each input ramps over 100 ns (two steps of the 50 ns cap)
+* because an edge altered into a running transient gets no breakpoint. The kit buffers make the
+* pin edges.
+let down = now + 0.35 * (now - first)
+let down_from = down - 50n
+let down_to = down + 50n
+foreach bit 6 5 4 3 2 1 0
+  let weight = 2^$bit
+  let old = @vtrim{$bit}[dc]
+  let new = level * (floor(other / weight) - 2 * floor(other / (2 * weight)))
+  alter @vtrim{$bit}[pwl] = [ 0 $&old $&down_from $&old $&down_to $&new ]
+end
 
-* 64 to 0
-let t1 = now + 0.35 * (now - first)
-let t1a = t1 - 50n
-let t1b = t1 + 50n
-alter @vtrim6[pwl] = [ 0 $&level $&t1a $&level $&t1b 0 ]
-
-* the landing period and two more
+* the landing period and three more
 let rises = 0
-while rises lt 3
+while rises lt 4
   stop when v(clk) lt $&half
   resume
   delete all
@@ -51,65 +57,24 @@ while rises lt 3
   let rises = rises + 1
 end
 
-* 0 to 64
+* back to code 64 after the next fall, at 70 % of a code 0 half
 stop when v(clk) lt $&half
 resume
 delete all
 let fall = time[length(time) - 1]
-let t2 = fall + 0.35 * (now - before)
-let t2a = t2 - 50n
-let t2b = t2 + 50n
-alter @vtrim6[pwl] = [ 0 $&level $&t1a $&level $&t1b 0 $&t2a 0 $&t2b $&level ]
-let rises = 0
-while rises lt 3
-  if rises gt 0
-    stop when v(clk) lt $&half
-    resume
-    delete all
-  end
-  stop when v(clk) gt $&half
-  resume
-  delete all
-  let before = now
-  let now = time[length(time) - 1]
-  let rises = rises + 1
+let up = fall + 0.35 * (now - before)
+let up_from = up - 50n
+let up_to = up + 50n
+foreach bit 6 5 4 3 2 1 0
+  let weight = 2^$bit
+  let old = @vtrim{$bit}[dc]
+  let new = level * (floor(other / weight) - 2 * floor(other / (2 * weight)))
+  alter @vtrim{$bit}[pwl] = [ 0 $&old $&down_from $&old $&down_to $&new $&up_from $&new $&up_to $&old ]
 end
 
-* 64 to 63, in the high half that starts now
-let t3 = now + 0.35 * (now - before)
-let t3a = t3 - 50n
-let t3b = t3 + 50n
-alter @vtrim6[pwl] = [ 0 $&level $&t1a $&level $&t1b 0 $&t2a 0 $&t2b $&level $&t3a $&level $&t3b 0 ]
-foreach bit 5 4 3 2 1 0
-  alter @vtrim{$bit}[pwl] = [ 0 0 $&t3a 0 $&t3b $&level ]
-end
+* the landing period and three more
 let rises = 0
-while rises lt 3
-  stop when v(clk) lt $&half
-  resume
-  delete all
-  stop when v(clk) gt $&half
-  resume
-  delete all
-  let before = now
-  let now = time[length(time) - 1]
-  let rises = rises + 1
-end
-
-* 63 to 64
-stop when v(clk) lt $&half
-resume
-delete all
-let fall = time[length(time) - 1]
-let t4 = fall + 0.35 * (now - before)
-let t4a = t4 - 50n
-let t4b = t4 + 50n
-alter @vtrim6[pwl] = [ 0 $&level $&t1a $&level $&t1b 0 $&t2a 0 $&t2b $&level $&t3a $&level $&t3b 0 $&t4a 0 $&t4b $&level ]
-foreach bit 5 4 3 2 1 0
-  alter @vtrim{$bit}[pwl] = [ 0 0 $&t3a 0 $&t3b $&level $&t4a $&level $&t4b 0 ]
-end
-let rises = 0
-while rises lt 3
+while rises lt 4
   if rises gt 0
     stop when v(clk) lt $&half
     resume

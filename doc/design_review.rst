@@ -288,10 +288,8 @@ Review of the landed specification
    * - M6
      - Half a trim step is +/-0.31 to +/-0.37 % after calibration.
      - medium
-     - The fine-trim mode of revision 3: gs_sar hands a seven-bit fraction and gs_trim_hold
-       dithers TRIM between the two codes.
-     - ``fine_cal`` and ``fine_track`` on the model at every corner; ``dither_avg`` and
-       ``dither_halves`` on transistors, still missed (``signoff/pending``).
+     - The fine-trim mode of revision 3.
+     - Not built yet; listed in ``signoff/pending``.
    * - M7
      - This table said the trim controller of DR6 was not built.
      - low
@@ -310,38 +308,6 @@ Review of plan revision 3
      - severity
      - fix
      - covered by
-   * - R4.1
-     - A TRIM change 100 ns into a ramp takes the charge of the units switched off with it, 38 ns
-       or 0.13 % of the period, in every period of a dither on 63 and 64.
-     - high
-     - Each bank takes TRIM through its own seven latches: single NMOS pass devices on the switch
-       and tie gates, open while the bank is clamped and in reset, closed by a NAND of ph (or phb)
-       and the complement of rst at the flip that releases the bank, before CLK moves.
-     - ``trimstep`` with steps 64 to 0, back, 64 to 63 and back, and the rows ``trim_landing``
-       and ``trim_halves``; the ``dither`` bench and its rows ``dither_avg`` and
-       ``dither_halves``, which the drawn gs_cap still misses (``signoff/pending``).
-   * - R4.2
-     - The fraction handed with the wrong code, a negative fraction at base 0, a divisor of 0 at
-       base 127, a fraction that rounds to 1, and a tracking run that moves the pair.
-     - high
-     - gs_sar gives base and a seven-bit fraction from a serial divider beside result, which stays
-       the nearer code. The fraction is 0 at base 127 and when c_n lies above 62,500, and one that
-       rounds to 1 is handed as base + 1 with 0. A tracking run measures the third code on the
-       side the target has left to, and ends in err with fraction 0 where that code does not
-       bracket it either.
-     - Logic bench cases (``tclsh tb/run.tcl``): fraction 0, 1/2, 1/128, 127/128 and rounding to
-       1, base 0 beyond reach, base 127, tracking runs that keep the pair, move it up or down, or
-       fail.
-   * - R4.3
-     - gs_trim_hold clocked by CLK takes done up to 30 us late, after isolation may have forced the
-       result to 0, and a CLK-domain accumulator reading clk_ref registers can see a mix of bits.
-     - high
-     - The load stays on clk_ref into always-on registers, once per rise of done without err. A
-       toggle flag crosses into the CLK domain through two flops, and CLK-domain registers copy
-       the pair on it. TRIM comes from a CLK-domain register. The two clocks are asynchronous in
-       the flow's constraints.
-     - Logic bench cases with the switched domain off 1 us and 40 us after done and loads 0.5 ns
-       before, at and after a CLK rise; ``flow`` at both Liberty corners.
    * - R4.4
      - Cascodes on MN2 and MN3 alone cannot bring the line to 0.1 %, because MN3's offset divides
        out and only the slope's excess over Vth moves the ramp.
@@ -357,7 +323,5 @@ Review of plan revision 3
        spent.
      - medium
      - The budget is written in simulated periods, with the revision's new runs counted, and
-       ``runs/timestep.md`` halves both the step cap and reltol. The dither bench is judged
-       against reference periods of its own run, and ``runs/dither_timestep.md`` halves its step
-       cap and reltol: the average moves by under 1 ppm.
-     - ``runs/cost.md`` in periods and CPU; ``runs/timestep.md``; ``runs/dither_timestep.md``.
+       ``runs/timestep.md`` halves both the step cap and reltol.
+     - ``runs/cost.md`` in periods and CPU; ``runs/timestep.md``.

@@ -8,8 +8,7 @@ set_timing_derate -late 1.05
 
 # Plain port budgets against clk_ref at the port, not against the clock's arrival at the
 # registers: a third of the period outside the block, and no hold margin asked of the outside.
-# The stored pair comes from gs_trim_hold's clk_ref registers in the always-on domain.
-set inputs [get_ports {rst_n start track pair_base* pair_stored}]
+set inputs [get_ports {rst_n start}]
 set_input_delay -max 10.0 -clock clk_ref $inputs
 set_input_delay -min 0.0 -clock clk_ref $inputs
 set_output_delay -max 10.0 -clock clk_ref [all_outputs]

@@ -165,7 +165,7 @@ ISB biasb 0 %.6e
         append deck "Vt$index t${index}_src 0 \{vdd*$bit\}\nRt$index t${index}_src t$index 1k\n"
     }
     append deck {
-XCAP vdd 0 ich ph phb rst t6 t5 t4 t3 t2 t1 t0 va vb gs_cap
+XCAP vdd 0 ich ph phb t6 t5 t4 t3 t2 t1 t0 va vb gs_cap
 XCMPA vdd 0 en_hv va vth biasa ca gs_comp
 XCMPB vdd 0 en_hv vb vth biasb cb gs_comp
 XLATCH vdd 0 ca cb rst ph phb ck gs_latch
@@ -217,7 +217,7 @@ proc bench::calibrate {dir} {
     }
     write [file join $dir calibrate.log] $output
     set figures [params::figures $output]
-    params::need $figures {code err f_hz fine_full_ppm fine_track_ppm track_err} "the calibration run"
+    params::need $figures {code err f_hz} "the calibration run"
     return $figures
 }
 
@@ -271,8 +271,6 @@ proc bench::run {} {
     set calibration [calibrate $dir]
     set code [dict get $calibration code]
     set f_model [dict get $calibration f_hz]
-    set fine_full [dict get $calibration fine_full_ppm]
-    set fine_track [dict get $calibration fine_track_ppm]
     set f_osc [oscillator $dir $code]
 
     clockmeas::emit c0_pf [expr {$c0 * 1e12}]
@@ -286,10 +284,6 @@ proc bench::run {} {
     clockmeas::emit cal_failed [dict get $calibration err]
     clockmeas::emit cal_err_pct [expr {($f_model / $nominal_hz - 1.0) * 100.0}]
     clockmeas::emit f_model_hz $f_model
-    clockmeas::emit fine_full_ppm $fine_full
-    clockmeas::emit fine_track_ppm $fine_track
-    clockmeas::emit fine_track_failed [dict get $calibration track_err]
-    clockmeas::emit fine_cal_ppm [expr {abs($fine_full) >= abs($fine_track) ? $fine_full : $fine_track}]
     clockmeas::emit f_osc_hz $f_osc
     clockmeas::emit agree_pct [expr {abs($f_model / $f_osc - 1.0) * 100.0}]
 }

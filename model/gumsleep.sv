@@ -1,5 +1,5 @@
-// gumsleep frequency model: T/2 = (C0 + code Cu) Vth / I_ch + t_d, with TRIM taken at the start
-// of each half-period. Parameters come from block runs at one corner (model/params.tcl).
+// gumsleep frequency model: T/2 = (C0 + code Cu) Vth / I_ch + t_d, with charge sharing when TRIM
+// changes during a ramp. Parameters come from block runs at one corner (model/params.tcl).
 `timescale 1ns/1ps
 
 module gumsleep_model (
@@ -14,6 +14,11 @@ module gumsleep_model (
     real vth = 0.46;
     real ich = 0.42e-6;
     real td = 0.25e-6;
+
+    // A TRIM change during a ramp also takes charge from it: the switched units' bottom-plate
+    // parasitic, k_share times their capacitance at the ramp voltage. Fitted to the trimstep bench
+    // at tt (about 45 ns longer landing halves for a step of 64 units at 70 % of the ramp).
+    real k_share = 0.0104;
 
     // frequency multiplier for off-nominal testbench cases
     real scale = 1.0;
@@ -48,6 +53,7 @@ module gumsleep_model (
             else if (name == "vth") begin vth = value; seen[2] = 1; end
             else if (name == "ich") begin ich = value; seen[3] = 1; end
             else if (name == "td") begin td = value; seen[4] = 1; end
+            else if (name == "k_share") k_share = value;
             else $fatal(1, "gumsleep_model: unknown parameter %s in %s", name, path);
         end
         $fclose(file);
@@ -61,15 +67,60 @@ module gumsleep_model (
         if ($value$plusargs("model_params=%s", path)) load(path);
     end
 
-    // Each bank latches TRIM while it is clamped and closes at the flip that releases it, so a
-    // half-period runs at the code TRIM had at the toggle that began it. The code is read before
-    // the toggle's own non-blocking updates land, so a change launched by that edge waits for the
-    // next half-period.
+    // Ramp state. The ramp's charge is kept in volt-seconds of I_ch scaled by the frequency
+    // multiplier, so that q / C is the ramp voltage and dq/dt = ich * scale.
+    real q, c_now, t_last;
+    reg ramping = 0;
+    event retime;
+
+    // A change of TRIM during a ramp. Added units come in discharged and share the charge. The
+    // charge of removed units cancels between their own plates, which are tied together, so the
+    // ramp keeps its voltage.
+    always @(trim) begin
+        if (en && ramping) begin
+            real volts, switched;
+            q = q + ich * scale * ($realtime - t_last) * 1e-9;
+            t_last = $realtime;
+            volts = q / c_now;
+            switched = capacitance(trim) - c_now;
+            if (switched < 0) begin
+                switched = -switched;
+                q = volts * capacitance(trim);
+            end
+            q = q - k_share * switched * volts;
+            c_now = capacitance(trim);
+            -> retime;
+        end
+    end
+
+    // one half-period: ramp to Vth, then the comparator and latch delay
     always begin
         clk = 0;
+        ramping = 0;
         wait (en);
         while (en) begin
-            #(half_period(trim) * 1e9);
+            q = 0.0;
+            c_now = capacitance(trim);
+            t_last = $realtime;
+            ramping = 1;
+            while (ramping) begin : ramp
+                real remaining;
+                remaining = (c_now * vth - q) / (ich * scale);
+                if (remaining <= 0) begin
+                    ramping = 0;
+                end else begin
+                    fork : step
+                        begin
+                            #(remaining * 1e9);
+                            q = c_now * vth;
+                            ramping = 0;
+                        end
+                        @(retime);
+                    join_any
+                    disable step;
+                end
+            end
+            #(td / scale * 1e9);
             // power-down waits for the fall, so the last high pulse is whole
             if (en || clk) clk = ~clk;
         end

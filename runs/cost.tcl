@@ -197,32 +197,6 @@ foreach bench {osc stopped} {
     dict set statistics $bench $sums
 }
 
-# MOS of each block as the osc run at tt simulated it (drawn blocks from their extraction), and
-# how often the whole circuit holds each block
-proc mos_count {cells} {
-    set channel [open $cells]
-    set text [read $channel]
-    close $channel
-    set counts {}
-    set block ""
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} { set block $name; dict set counts $block 0; continue }
-        if {[regexp -nocase {^\.ends} $line]} { set block ""; continue }
-        if {$block ne "" && [regexp -nocase {^[xm]\S*\s.*\ysg13_(lv|hv)_(nmos|pmos)\y} $line]} {
-            dict incr counts $block
-        }
-    }
-    return $counts
-}
-set mos_cells [file join build cost osc_tt spec osc tt cells.spice]
-if {[file readable $mos_cells]} {
-    set mos [mos_count $mos_cells]
-} else {
-    set mos {}
-    lappend failures "no $mos_cells to count the MOS of each block"
-}
-set copies {gs_iface 1 gs_igen 1 gs_cap 1 gs_comp 2 gs_latch 1}
-
 # ---- Record -------------------------------------------------------------------------------------
 
 puts "# Simulation cost"
@@ -266,23 +240,6 @@ puts [format "| simulated periods | %.0f |" $periods_total]
 puts [format "| CPU a simulated period, over all of them | %.2f s (target 10 s) |" [expr {$periods_total > 0 ? $total / $periods_total : 0}]]
 puts [format "| highest CPU a simulated period | %.2f s (%s) |" [lindex $worst_rate 0] [lindex $worst_rate 1]]
 puts [format "| longest single run | %.0f s (%s) |" [lindex $longest 0] [lindex $longest 1]]
-
-if {[dict size $mos]} {
-    puts ""
-    puts "MOS that every whole-circuit run evaluates at each time point, by block (the bench's kit"
-    puts "buffers on the pins and the CLK load not counted):"
-    puts ""
-    puts "| block | MOS | copies | MOS in the circuit |"
-    puts "|---|---|---|---|"
-    set circuit 0
-    dict for {block count} $copies {
-        if {![dict exists $mos $block]} { lappend failures "$block is not in $mos_cells"; continue }
-        set each [dict get $mos $block]
-        set circuit [expr {$circuit + $each * $count}]
-        puts "| $block | $each | $count | [expr {$each * $count}] |"
-    }
-    puts "| whole circuit | | | $circuit |"
-}
 
 if {[dict size $statistics]} {
     puts ""

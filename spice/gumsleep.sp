@@ -6,7 +6,7 @@ Xiface VDD VDDL VSS EN TC2 TC1 TC0 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ibg
 
 Xigen VDD VSS en_hv enb_hv tc_hv2 tc_hv1 tc_hv0 ich ibc1 ibc2 ibg vth gs_igen
 
-Xcap VDD VSS ich ph phb rst trim_hv6 trim_hv5 trim_hv4 trim_hv3 trim_hv2 trim_hv1 trim_hv0 va vb gs_cap
+Xcap VDD VSS ich ph phb trim_hv6 trim_hv5 trim_hv4 trim_hv3 trim_hv2 trim_hv1 trim_hv0 va vb gs_cap
 
 Xcompa VDD VSS en_hv va vth ibc1 ca gs_comp
 Xcompb VDD VSS en_hv vb vth ibc2 cb gs_comp

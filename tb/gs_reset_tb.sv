@@ -11,58 +11,46 @@ module gs_reset_tb;
     logic sar_rst_n = 1'bx;
     logic hold_rst_n = 1'bx;
     logic start = 1'bx;
-    logic track = 1'bx;
     logic osc = 1'bx;
 
     // about 32 kHz, free-running once enabled
     logic osc_on = 1'b0;
     always #15258 if (osc_on) osc = ~osc;
 
-    wire [6:0] trial, result, base, fraction, trim, pair_base;
-    wire busy, done, err, pair_stored;
+    wire [6:0] trial, result, trim;
+    wire busy, done, err;
 
     gs_sar sar (
         .clk_ref(clk_ref),
         .rst_n(sar_rst_n),
         .start(start),
-        .track(track),
         .osc(osc),
-        .pair_base(pair_base),
-        .pair_stored(pair_stored),
         .trial(trial),
         .result(result),
-        .base(base),
-        .fraction(fraction),
         .busy(busy),
         .done(done),
         .err(err)
     );
 
-    // CLK into gs_trim_hold is osc, unknown until it runs
     gs_trim_hold hold (
-        .clk_ref(clk_ref),
-        .clk(osc),
+        .clk(clk_ref),
         .rst_n(hold_rst_n),
         .busy(busy),
         .done(done),
         .err(err),
         .trial(trial),
         .result(result),
-        .base(base),
-        .fraction(fraction),
-        .trim(trim),
-        .pair_base(pair_base),
-        .pair_stored(pair_stored)
+        .trim(trim)
     );
 
     int unknowns = 0;
 
     task automatic look(input string when);
-        logic [45:0] outputs;
+        logic [23:0] outputs;
         int found;
-        outputs = {trial, result, base, fraction, busy, done, err, trim, pair_base, pair_stored};
+        outputs = {trial, result, busy, done, err, trim};
         found = 0;
-        for (int i = 0; i < 46; i++)
+        for (int i = 0; i < 24; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) found++;
         unknowns += found;
         $display("%s: %0d unknown output bits", when, found);
@@ -83,7 +71,6 @@ module gs_reset_tb;
 
         // released and idle
         start = 1'b0;
-        track = 1'b0;
         osc = 1'b0;
         osc_on = 1'b1;
         #100;
@@ -105,7 +92,6 @@ module gs_reset_tb;
 
         // both in reset, inputs unknown again
         start = 1'bx;
-        track = 1'bx;
         hold_rst_n = 1'b0;
         #1;
         look("both in reset, inputs unknown");

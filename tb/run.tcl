@@ -1,9 +1,7 @@
 # Icarus runs of gs_sar and gs_trim_hold
 #
 # usage: tclsh tb/run.tcl                  testbench and reset test: "failures = N", "reset_unknowns = N"
-#        tclsh tb/run.tcl calibrate FILE   one calibration around the model: "code", "err", "f_hz",
-#                                          then the dithered averages "fine_full_ppm", "fine_track_ppm"
-#                                          and the tracking run's "track_err"
+#        tclsh tb/run.tcl calibrate FILE   one calibration around the model: "code", "err", "f_hz"
 # Products go to build/logic/. A failed compile or run, or a missing summary line, exits 1.
 
 namespace eval logic {
@@ -111,29 +109,18 @@ proc logic::bench {} {
     puts "reset_unknowns = $unknowns"
 }
 
-# figures of a calibration run, in the order they are printed
-proc logic::calibration {text} {
-    set figures [dict create]
-    dict set figures code [summary $text code]
-    dict set figures err [summary $text err]
-    dict set figures f_hz [figure $text f_hz]
-    dict set figures fine_full_ppm [figure $text fine_full_ppm]
-    dict set figures fine_track_ppm [figure $text fine_track_ppm]
-    dict set figures track_err [summary $text track_err]
-    dict with figures {
-        if {$code > 127 || $err > 1 || $track_err > 1} {
-            fail "code $code, err $err or track_err $track_err out of range"
-        }
-    }
-    return $figures
-}
-
 proc logic::calibrate {params} {
     variable rtl
     if {![file readable $params]} { fail "no parameter file $params" }
     set image [compile calibrate [concat $rtl model/gumsleep.sv tb/calibrate.sv]]
     set output [simulate calibrate $image +model_params=[file normalize $params]]
-    dict for {name value} [calibration $output] { puts "$name = $value" }
+    set code [summary $output code]
+    set err [summary $output err]
+    set f_hz [figure $output f_hz]
+    if {$code > 127 || $err > 1} { fail "code $code or err $err out of range" }
+    puts "code = $code"
+    puts "err = $err"
+    puts "f_hz = $f_hz"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "run.tcl"} {

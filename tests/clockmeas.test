@@ -332,9 +332,10 @@ proc toggled {t start times} {
 
 # CLK rising first at first and then toggling after each half-period of halves (a high half
 # first), TRIM6 falling at down and rising at up
-proc write_trimstep {path first halves trim_edges} {
+proc write_trimstep {path first halves down up} {
     set clock_edges [list $first]
     foreach half $halves { lappend clock_edges [expr {[lindex $clock_edges end] + $half}] }
+    set trim_edges [list $down $up]
     set points {0.0}
     foreach edge [concat $clock_edges $trim_edges] {
         lappend points [expr {$edge - 1e-9}] $edge [expr {$edge + 1e-9}]
@@ -348,100 +349,86 @@ proc write_trimstep {path first halves trim_edges} {
     close $channel
 }
 
-# A run of half-periods in microseconds from a CLK rise at 40 us: the code 64 period before the
-# first step, then the halves of each code segment, each beginning with the half that its step
-# lands in at 70 %. Steps 64 to 0 and 64 to 63 land in high halves, 0 to 64 and 63 to 64 in low
-# ones, so the segments after the first hold 7, 7, 7 and 5 halves in a whole run.
-proc trimstep_case {path segments} {
+# Half-periods for a run at code 64, a step down in the high half after the third rise and a step
+# up in the low half five periods later: two periods at 30 us, the given periods at code 0 (the
+# first split 14 us high), then the given periods at code 64 (the first 10 us high). The steps
+# land at 70 % of their halves.
+proc trimstep_case {path low_periods high_periods} {
+    set halves {15e-6 15e-6 15e-6 15e-6}
+    set first_low [lindex $low_periods 0]
+    lappend halves 14e-6 [expr {$first_low - 14e-6}]
+    foreach period [lrange $low_periods 1 end] { lappend halves [expr {$period / 2.0}] [expr {$period / 2.0}] }
+    set first_high [lindex $high_periods 0]
+    lappend halves 10e-6 [expr {$first_high - 10e-6}]
+    foreach period [lrange $high_periods 1 end] { lappend halves [expr {$period / 2.0}] [expr {$period / 2.0}] }
     set start 40e-6
-    set halves {}
-    set steps {}
-    set t $start
-    set index 0
-    foreach segment $segments {
-        set first 1
-        foreach half $segment {
-            if {$first && $index > 0} { lappend steps [expr {$t + 0.7 * $half * 1e-6}] }
-            set first 0
-            set t [expr {$t + $half * 1e-6}]
-            lappend halves [expr {$half * 1e-6}]
-        }
-        incr index
-    }
-    write_trimstep $path $start $halves $steps
+    set down [expr {$start + 60e-6 + 0.7 * 14e-6}]
+    set up_fall [expr {$start + 60e-6 + [tcl::mathop::+ {*}$low_periods] + 10e-6}]
+    set up [expr {$up_fall + 0.7 * ($first_high - 10e-6)}]
+    write_trimstep $path $start $halves $down $up
 }
 
 proc trimstep_figures {dir} {
     set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script trimstep]
     set figures {}
     foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $out] {
-        if {abs($value) < 1e-9} { set value 0 }
         lappend figures $name [format %.4g $value]
     }
     return $figures
 }
 
-# a clean run: 15 us halves at code 64, 10 us at code 0 and 14.8 us at code 63
-set clean {{15 15} {15 10 10 10 10 10 10} {10 15 15 15 15 15 15} {15 14.8 14.8 14.8 14.8 14.8 14.8} {14.8 15 15 15 15}}
-
-test trimstep-clean {halves that follow their codes exactly give no disturbed half} -body {
+test trimstep-known-answer {a step down stretched 20 % then 0.2 %, a step up into a mixed period} -body {
     set dir [scratch]
-    trimstep_case [file join $dir trimstep.txt] $clean
+    trimstep_case [file join $dir trimstep.txt] {24e-6 20.04e-6 20e-6 20e-6 20e-6} {25e-6 30e-6 30e-6 30e-6 30e-6}
     trimstep_figures $dir
-} -result {disturbed_periods 1 worst_pct 33.33 disturbed_halves 0 landing_half_pct 0 half_worst_pct 0 half64_us 15 half63_us 14.8 half0_us 10}
+} -result {disturbed_periods 2 worst_pct 20 down_half_us 14 down_elapsed_us 9.8 up_half_us 15 up_elapsed_us 10.5 half64_us 15 half0_us 10}
 
-test trimstep-known-answer {a landing half 0.02 % long and a later half 0.2 % long} -body {
+test trimstep-late-period {a stretched period after a good one still counts, with every period before it} -body {
     set dir [scratch]
-    set segments $clean
-    lset segments 1 0 15.003
-    lset segments 3 1 14.8296
-    trimstep_case [file join $dir trimstep.txt] $segments
-    trimstep_figures $dir
-} -result {disturbed_periods 1 worst_pct 33.33 disturbed_halves 1 landing_half_pct 0.02 half_worst_pct 0.2 half64_us 15 half63_us 14.8 half0_us 10}
+    trimstep_case [file join $dir trimstep.txt] {24e-6 20e-6 20.03e-6 20e-6 20e-6} {30e-6 30e-6 30e-6 30e-6 30e-6}
+    dict get [trimstep_figures $dir] disturbed_periods
+} -result 3
 
-test trimstep-both-orders {each figure is the worst of the four steps, whichever step it is} -body {
+test trimstep-both-orders {count and worst are each the larger of the two steps, whichever step it is} -body {
     set results {}
-    foreach {first last} {15.006 14.8 15.003 14.803} {
+    foreach {low high} {
+        {24e-6 20.06e-6 20e-6 20e-6 20e-6} {21e-6 30e-6 30e-6 30e-6 30e-6}
+        {26e-6 20e-6 20e-6 20e-6 20e-6} {24e-6 30.09e-6 30e-6 30e-6 30e-6}
+    } {
         set dir [scratch]
-        set segments $clean
-        lset segments 1 0 $first
-        lset segments 4 0 $last
-        trimstep_case [file join $dir trimstep.txt] $segments
-        lappend results [dict get [trimstep_figures $dir] landing_half_pct]
-    }
-    foreach {early late} {10.02 14.9 10.05 14.81} {
-        set dir [scratch]
-        set segments $clean
-        lset segments 1 1 $early
-        lset segments 3 1 $late
-        trimstep_case [file join $dir trimstep.txt] $segments
+        trimstep_case [file join $dir trimstep.txt] $low $high
         set figures [trimstep_figures $dir]
-        lappend results [dict get $figures half_worst_pct] [dict get $figures disturbed_halves]
+        lappend results [dict get $figures disturbed_periods] [dict get $figures worst_pct]
     }
     set results
-} -result {0.04 0.02027 0.6757 2 0.5 1}
+} -result {2 30 2 30}
 
-test trimstep-short-run {a run that ends one period after the last step fails} -body {
+test trimstep-short-run {a run that ends three periods after the step up fails} -body {
     set dir [scratch]
-    set segments $clean
-    lset segments 4 {14.8 15 15}
-    trimstep_case [file join $dir trimstep.txt] $segments
+    trimstep_case [file join $dir trimstep.txt] {24e-6 20e-6 20e-6 20e-6 20e-6} {25e-6 30e-6 30e-6}
     clockmeas::trimstep $dir
-} -returnCodes error -match glob -result {*only 2 CLK periods at code 64*}
+} -returnCodes error -match glob -result {*only 3 CLK periods at code 64*}
 
 test trimstep-unsettled {a code whose last two periods still differ fails} -body {
     set dir [scratch]
-    set segments $clean
-    lset segments 1 5 10.02
-    trimstep_case [file join $dir trimstep.txt] $segments
+    trimstep_case [file join $dir trimstep.txt] {24e-6 20e-6 20e-6 20e-6 20.02e-6} {25e-6 30e-6 30e-6 30e-6 30e-6}
     clockmeas::trimstep $dir
 } -returnCodes error -match glob -result {*code 0 has not settled*}
 
-test trimstep-no-step-back {a run without the last step back fails} -body {
+test trimstep-no-step-back {a TRIM6 that never rises again fails} -body {
     set dir [scratch]
-    trimstep_case [file join $dir trimstep.txt] [lrange $clean 0 3]
+    trimstep_case [file join $dir trimstep.txt] {24e-6 20e-6 20e-6 20e-6 20e-6} {25e-6 30e-6 30e-6 30e-6 30e-6}
+    set channel [open [file join $dir trimstep.txt]]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set channel [open [file join $dir trimstep.txt] w]
+    foreach line $lines {
+        if {[string is double -strict [lindex $line 0]] && [lindex $line 0] > 200e-6} { lset line 2 0 }
+        puts $channel $line
+    }
+    close $channel
     clockmeas::trimstep $dir
-} -returnCodes error -match glob -result {*moves 3 times while CLK runs (fall, rise, fall)*}
+} -returnCodes error -match glob -result {*falls 1 and rises 0 times while CLK runs*}
 
 test trimstep-missing {a missing trim step waveform fails} -body {
     set dir [scratch]
@@ -459,211 +446,6 @@ test trimstep-no-trim {a trim step waveform without TRIM6 fails} -body {
     file copy [file join $cases clockmeas_trimstep_no_trim.txt] [file join $dir trimstep.txt]
     exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script trimstep
 } -returnCodes error -match glob -result {*no column v(trim6)*}
-
-# Dither waveform from CLK rising at 40 us, one period a {high_code low_code} pair of periods,
-# halves of 15.2 and 15.3 us at code 63 and 15.3 and 15.4 us at code 64 (high, low) scaled by
-# the factors in scales ({half_index factor} pairs). TRIM moves 5 ns after each CLK edge to the
-# code of the half that the next edge starts. The window is high from 100 ns after the fall
-# before each {first last} pair of rises to 100 ns after the fall that follows the last, or to
-# the end of the run where last is "end". Columns named in drop are left out.
-proc write_dither {path periods windows {scales {}} {drop {}}} {
-    set length(63,high) 15.2e-6
-    set length(63,low) 15.3e-6
-    set length(64,high) 15.3e-6
-    set length(64,low) 15.4e-6
-    set halves {}
-    set codes {}
-    foreach pair $periods {
-        foreach code $pair name {high low} {
-            lappend codes $code
-            if {[info exists length($code,$name)]} {
-                lappend halves $length($code,$name)
-            } else {
-                lappend halves $length(64,$name)
-            }
-        }
-    }
-    foreach {index factor} $scales { lset halves $index [expr {[lindex $halves $index] * $factor}] }
-    set edges [list 40e-6]
-    foreach half $halves { lappend edges [expr {[lindex $edges end] + $half}] }
-    set end [expr {[lindex $edges end] + 2e-9}]
-
-    set toggles {}
-    foreach span $windows {
-        lassign $span first last
-        lappend toggles [expr {[lindex $edges [expr {2 * $first - 1}]] + 100e-9}]
-        if {$last ne "end"} { lappend toggles [expr {[lindex $edges [expr {2 * $last + 1}]] + 100e-9}] }
-    }
-    for {set bit 6} {$bit >= 0} {incr bit -1} {
-        set moves($bit) {}
-        set start($bit) [expr {1.2 * (([lindex $codes 0] >> $bit) & 1)}]
-        foreach edge [lrange $edges 0 end-2] old [lrange $codes 0 end-1] new [lrange $codes 1 end] {
-            if {(($old ^ $new) >> $bit) & 1} { lappend moves($bit) [expr {$edge + 5e-9}] }
-        }
-    }
-
-    set points {0.0}
-    foreach edge $edges {
-        foreach offset {-1e-9 1e-9 4e-9 6e-9} { lappend points [expr {$edge + $offset}] }
-    }
-    foreach toggle $toggles { lappend points [expr {$toggle - 1e-9}] [expr {$toggle + 1e-9}] }
-    set names {time v(clk) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(window)}
-    set kept {}
-    foreach name $names { if {$name ni $drop} { lappend kept $name } }
-    set channel [open $path w]
-    puts $channel [join $kept " "]
-    foreach t [lsort -real -unique $points] {
-        if {$t > $end} { continue }
-        set value(time) [format %.12e $t]
-        set value(v(clk)) [format %.9g [toggled $t 0.0 $edges]]
-        for {set bit 6} {$bit >= 0} {incr bit -1} {
-            set value(v(trim$bit)) [format %.9g [toggled $t $start($bit) $moves($bit)]]
-        }
-        set value(v(window)) [format %.9g [toggled $t 0.0 $toggles]]
-        set row {}
-        foreach name $kept { lappend row $value($name) }
-        puts $channel [join $row " "]
-    }
-    close $channel
-}
-
-# figures as printed, to six digits
-proc dither_figures {dir} {
-    set out [exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script dither]
-    set figures {}
-    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $out] {
-        if {abs($value) < 1e-9} { set value 0 }
-        lappend figures $name $value
-    }
-    return $figures
-}
-
-# Reference periods at 63 (rises 2 to 4) and at 64 (6 to 8), and eight periods dithered from
-# rise 10, alternating as gs_trim_hold's accumulator does. Each code runs the low half after the
-# rise that sets it and the high half after the next one.
-set dither_periods {{64 63} {63 63} {63 63} {63 63} {63 64} {64 64} {64 64} {64 64} {64 64}
-                    {64 63} {63 64} {64 63} {63 64} {64 63} {63 64} {64 63} {63 64} {64 63}}
-set dither_windows {{2 4} {6 8} {10 end}}
-
-test dither-clean {halves that follow their codes exactly give the mean of the two periods} -body {
-    set dir [scratch]
-    write_dither [file join $dir dither.txt] $dither_periods $dither_windows
-    dither_figures $dir
-} -result {dither_ppm 0 half_off_pct 0 period63_us 30.5 period64_us 30.7 reference_step_ppm 0 reference63_periods 2 reference64_periods 2 dithered_periods 8 dithered63_halves 8 dithered64_halves 8}
-
-test dither-known-answer {low halves at 64 0.05 % long and one high half at 63 0.03 % short} -body {
-    set dir [scratch]
-    write_dither [file join $dir dither.txt] $dither_periods $dither_windows {21 1.0005 25 1.0005 29 1.0005 33 1.0005 20 0.9997}
-    lrange [dither_figures $dir] 0 3
-} -result {dither_ppm 107.19 half_off_pct 0.05}
-
-test dither-both-orders {the worst half is found early or late, long or short, and the average keeps its sign} -body {
-    set results {}
-    foreach scales {{20 1.0003 33 0.9998} {20 1.0002 33 0.9997}} {
-        set dir [scratch]
-        write_dither [file join $dir dither.txt] $dither_periods $dither_windows $scales
-        lappend results {*}[lrange [dither_figures $dir] 0 3]
-    }
-    set results
-} -result {dither_ppm 6.04575 half_off_pct 0.03 dither_ppm -6.45425 half_off_pct 0.03}
-
-test dither-references-either-order {the reference codes come from TRIM, whichever window holds which} -body {
-    set dir [scratch]
-    set periods {{64 64} {64 64} {64 64} {64 64} {64 63} {63 63} {63 63} {63 63} {63 63}
-                 {63 63} {63 64} {64 63} {63 64} {64 63} {63 64} {64 63} {63 64} {64 63}}
-    write_dither [file join $dir dither.txt] $periods $dither_windows {5 1.0001}
-    lrange [dither_figures $dir] 0 13
-} -result {dither_ppm -12.5815 half_off_pct 0.00499975 period63_us 30.5 period64_us 30.7008 reference_step_ppm 50.1604 reference63_periods 2 reference64_periods 2}
-
-test dither-reference-halves {each dithered half is judged against its own code and level} -body {
-    set dir [scratch]
-    write_dither [file join $dir dither.txt] $dither_periods $dither_windows {4 1.001 5 0.999}
-    set figures [dither_figures $dir]
-    list {*}[lrange $figures 0 3] {*}[lrange $figures 8 9]
-} -result {dither_ppm 0.816994 half_off_pct 0.050025 reference_step_ppm 3.2787}
-
-test dither-settling-both-orders {the larger step between reference periods is found in either window} -body {
-    set results {}
-    foreach scales {{6 1.0001 14 1.0002} {6 1.0002 14 1.0001}} {
-        set dir [scratch]
-        write_dither [file join $dir dither.txt] $dither_periods $dither_windows $scales
-        lappend results [lrange [dither_figures $dir] 8 9]
-    }
-    set results
-} -result {{reference_step_ppm 99.6743} {reference_step_ppm 99.6721}}
-
-test dither-too-few {six dithered periods fail} -body {
-    set dir [scratch]
-    write_dither [file join $dir dither.txt] [lrange $dither_periods 0 end-2] $dither_windows
-    clockmeas::dither $dir
-} -returnCodes error -match glob -result {*6 dithered periods, not an even number of 8 or more*}
-
-test dither-odd {an odd number of dithered periods fails} -body {
-    set dir [scratch]
-    write_dither [file join $dir dither.txt] [concat $dither_periods {{63 64}}] $dither_windows
-    clockmeas::dither $dir
-} -returnCodes error -match glob -result {*9 dithered periods*}
-
-test dither-other-code {a dithered half at code 65 fails} -body {
-    set dir [scratch]
-    set periods $dither_periods
-    lset periods 13 {64 65}
-    lset periods 14 {65 64}
-    write_dither [file join $dir dither.txt] $periods $dither_windows
-    clockmeas::dither $dir
-} -returnCodes error -match glob -result {*dithered low half at 1.54e-05 s is at code 65*}
-
-test dither-mixed-reference {a reference window whose halves change code fails} -body {
-    set dir [scratch]
-    set periods $dither_periods
-    lset periods 2 {63 64}
-    lset periods 3 {64 63}
-    write_dither [file join $dir dither.txt] $periods $dither_windows
-    clockmeas::dither $dir
-} -returnCodes error -match glob -result {*reference window holds codes 63 and 64*}
-
-test dither-one-reference {a reference window of one period fails} -body {
-    set dir [scratch]
-    write_dither [file join $dir dither.txt] $dither_periods {{2 3} {6 8} {10 end}}
-    clockmeas::dither $dir
-} -returnCodes error -match glob -result {*only 1 reference periods in a window, not 2*}
-
-test dither-two-windows {a run without the dithered window fails} -body {
-    set dir [scratch]
-    write_dither [file join $dir dither.txt] $dither_periods {{2 4} {6 8}}
-    clockmeas::dither $dir
-} -returnCodes error -match glob -result {*the window opens 2 times and closes 2 times*}
-
-test dither-no-trim {a dither waveform without TRIM3 fails} -body {
-    set dir [scratch]
-    write_dither [file join $dir dither.txt] $dither_periods $dither_windows {} {v(trim3)}
-    clockmeas::dither $dir
-} -returnCodes error -match glob -result {*no column v(trim3)*}
-
-test dither-no-window {a dither waveform without the window fails} -body {
-    set dir [scratch]
-    write_dither [file join $dir dither.txt] $dither_periods $dither_windows {} {v(window)}
-    clockmeas::dither $dir
-} -returnCodes error -match glob -result {*no column v(window)*}
-
-test dither-garbled {a dither waveform with a word in it fails} -body {
-    set dir [scratch]
-    set path [file join $dir dither.txt]
-    write_dither $path $dither_periods $dither_windows
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    lset lines 100 [lreplace [lindex $lines 100] 3 3 high]
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
-    exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script dither
-} -returnCodes error -match glob -result {*line 101: 'high' is not a number*}
-
-test dither-missing {a missing dither waveform fails} -body {
-    set dir [scratch]
-    exec env SIGNOFF_DIR=$dir SIGNOFF_VDDL=1.2 tclsh $::script dither
-} -returnCodes error -match glob -result {*no data file*}
 
 test missing-file {a missing waveform fails} -body {
     set dir [scratch]

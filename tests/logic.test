@@ -54,33 +54,9 @@ test calibrate-no-frequency {an f_hz that is no number fails} -body {
     logic::figure [read_case logic_calibrate_no_f.txt] f_hz
 } -returnCodes error -result {f_hz = nan is not a number}
 
-test calibration-fine {the fine figures of a calibration are read with its code} -body {
-    logic::calibration [read_case logic_calibrate_fine.txt]
-} -result {code 61 err 0 f_hz 32737.3916 fine_full_ppm -28.7464 fine_track_ppm -28.7464 track_err 0}
-
-test calibration-fine-cut {a run cut before its tracking average fails} -body {
-    logic::calibration [read_case logic_calibrate_fine_cut.txt]
-} -returnCodes error -result {"fine_track_ppm" printed 0 times, not once}
-
-test calibration-fine-garbled {a fine average that is no number fails} -body {
-    logic::calibration [read_case logic_calibrate_fine_garbled.txt]
-} -returnCodes error -result {fine_full_ppm = -28.7 ppm is not a number}
-
-test calibration-no-fine {a calibration without the fine mode fails} -body {
-    logic::calibration [read_case logic_calibrate.txt]
-} -returnCodes error -result {"fine_full_ppm" printed 0 times, not once}
-
-test calibration-track-err {a track_err other than 0 or 1 fails} -body {
-    logic::calibration [string map {"track_err = 0" "track_err = 2"} [read_case logic_calibrate_fine.txt]]
-} -returnCodes error -result {code 61, err 0 or track_err 2 out of range}
-
 test command-missing-params {the calibration fails on a missing parameter file} -body {
     exec tclsh $script calibrate /nonexistent/missing.params
 } -returnCodes error -match glob -result {*no parameter file*}
-
-test command-k-share {the model refuses k_share like any unknown parameter} -body {
-    exec tclsh $script calibrate [file join $cases logic_k_share.params]
-} -returnCodes error -match glob -result {*unknown parameter k_share*}
 
 test command-usage {an unknown mode exits with its usage} -body {
     exec tclsh $script sweep

@@ -101,31 +101,6 @@ test figures-missing {a missing figure fails} -body {
     params::need [params::figures "code = 59\n"] {code err} "the run"
 } -returnCodes error -match glob -result {*printed no err*}
 
-# the calibration run as model/bench.tcl reads it
-set calibration_names {code err f_hz fine_full_ppm fine_track_ppm track_err}
-
-test calibration-fine {the fine averages are read beside the code} -body {
-    set channel [open [file join $cases logic_calibrate_fine.txt] r]
-    set figures [params::figures [read $channel]]
-    close $channel
-    params::need $figures $calibration_names "the calibration run"
-    list [dict get $figures fine_full_ppm] [dict get $figures fine_track_ppm] [dict get $figures track_err]
-} -result {-28.7464 -28.7464 0}
-
-test calibration-fine-cut {a calibration cut before its tracking average fails} -body {
-    set channel [open [file join $cases logic_calibrate_fine_cut.txt] r]
-    set figures [params::figures [read $channel]]
-    close $channel
-    params::need $figures $calibration_names "the calibration run"
-} -returnCodes error -match glob -result {*printed no fine_track_ppm*}
-
-test calibration-fine-garbled {a fine average followed by its unit is not taken} -body {
-    set channel [open [file join $cases logic_calibrate_fine_garbled.txt] r]
-    set figures [params::figures [read $channel]]
-    close $channel
-    params::need $figures $calibration_names "the calibration run"
-} -returnCodes error -match glob -result {*printed no fine_full_ppm*}
-
 proc case_text {name} {
     global cases
     set channel [open [file join $cases $name] r]

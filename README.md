@@ -135,7 +135,6 @@ Records outside CI, each in `runs/` with its generator, with gs_igen extracted u
 | `runs/drift_mc.md` | drift at tt over 10 mismatch seeds: worst seed 1 at 0.275 %; commit f7bd8e9; run with the 20 ns step cap and without the decision probes, on the circuit of today |
 | `runs/crossings.md` | 78 runs at 18 crossings of the ranges at commit d0cefb7, the `model` and `drift` benches at every crossing of MOS and passives: every row met, cal -0.195 to -0.004 %, agreement within 0.146 %, drift at most 0.071 %, line 0.065 to 0.083 % at each MOS corner of the kit; run with the 20 ns step cap and without the decision probes, on the circuit of today |
 | `runs/line_parts.md` | the change of the period from 3.0 to 3.6 V split by cause at tt, ff and sf on the schematics, at d0cefb7; run with the 20 ns step cap and without the decision probes, on the circuit of today |
-| `runs/dither_timestep.md` | the dither bench at tt with the step cap and reltol halved: the average moves by under 1 ppm; on the layout of gs_cap before its shielding, commit 3959493 with the bench added |
 | `runs/cost.md` | CPU, simulated periods and ngspice's statistics of every whole-circuit bench at each corner, and the CPU of a whole `.ci/run` from `runs/ci_time.md`; commit 078fe94 |
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
@@ -143,7 +142,7 @@ which CI prints.
 
 ![gs_igen as drawn](doc/gs_igen_layout.png)
 
-`doc/gs_igen_layout.png` and `doc/gs_cap_layout.png` are made by `$PYTHON_EXE layout/picture.py gs_igen gs_cap` from `build/layout/`.
+`doc/gs_igen_layout.png` is made by `layout/picture.py` from `build/layout/gs_igen.gds`.
 
 `doc/datasheet.md` gives the pins, the wake-up and power-down sequences, the trim procedure and
 every frequency error before and after trim with its source. Its curves (`doc/f_temperature.png`,
@@ -156,7 +155,7 @@ On a fresh machine, from the project's root:
 
 ```
 make osc      # the whole oscillator at typical, from an EN edge; prints f_err_pct, wake_us, iactive_ua
-make check    # unit tests, the drawn blocks and the rule script, signoff run on every configuration, signoff/pending
+make check    # unit tests, gs_igen's layout and rule script, signoff run on every configuration, signoff/pending
 ```
 
 `.ci/run` calls `make check`. `make sim BENCH=drift CORNER=ss_cold` runs one bench at one corner.
@@ -166,14 +165,12 @@ its slow and fast corners (about 2.5 min on 8 cores). The flow's `make lvs` fail
 the flow stops at `make finish` and no LVS of the logic is run. `make plots RUN=...` draws the
 datasheet's curves from the run folders of a whole `signoff run` (it needs gnuplot, which CI does
 not use).
-`make layout` draws gs_igen and gs_cap into `build/layout/`, and `make rules` runs the project's
-own LU.b and wide-metal spacing script on both. `make dither` compiles the dither bench's Icarus
-image, which `make signoff` and `make sim` build first. These targets renew the records in `runs/`, outside
+`make layout` draws gs_igen into `build/layout/gs_igen.gds`, and `make rules` runs the project's
+own LU.b and wide-metal spacing script on it. These targets renew the records in `runs/`, outside
 CI: `tc-sweep` (drift against TC code), `cost` (CPU, periods and ngspice's statistics of every
 whole-circuit bench at each corner, `JOBS=2` runs two at a time), `ci-time` (wall time and CPU of a
 whole `.ci/run` in a clean clone of HEAD), `timestep` (f against the step cap and reltol),
-`dither-timestep` (the dither bench with the step cap and reltol halved), `drift-mc` (drift over
-10 mismatch seeds), `crossings` (each block's shortest bench, and the model
+`drift-mc` (drift over 10 mismatch seeds), `crossings` (each block's shortest bench, and the model
 and drift benches, at the crossings of the ranges) and `line-parts` (the change of the period from
 3.0 to 3.6 V split by cause).
 
@@ -188,12 +185,12 @@ failed is on the pending list.
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a file, and the top level `gumsleep.sp` |
-| `layout/` | `gs_igen.tcl` and `gs_cap.tcl`, the Magic scripts that draw gs_igen and gs_cap; `extblock.tcl`, which adds the kit's EXTBlock over the rppd units; `rules.tcl`, the LU.b and wide-metal spacing check; `picture.py`, which renders `doc/gs_igen_layout.png` and `doc/gs_cap_layout.png` (Python, because KLayout's renderer has no Tcl binding) |
-| `benches/` | ngspice decks, the shared pin fixture, `clockmeas.tcl`, which turns their waveforms into figures, and `loopcut.tcl`, the stab bench's loop cut; `dither_top.sv`, the bench-top module that the dither deck runs in Icarus through d_cosim; `line_parts.sp`, `line_comp.sp` and `line_igen.sp` serve the line split only |
+| `layout/` | `gs_igen.tcl`, the Magic script that draws gs_igen; `extblock.tcl`, which adds the kit's EXTBlock over the rppd units; `rules.tcl`, the LU.b and wide-metal spacing check; `picture.py`, which renders `doc/gs_igen_layout.png` (Python, because KLayout's renderer has no Tcl binding) |
+| `benches/` | ngspice decks, the shared pin fixture, `clockmeas.tcl`, which turns their waveforms into figures, and `loopcut.tcl`, the stab bench's loop cut; `line_parts.sp`, `line_comp.sp` and `line_igen.sp` serve the line split only |
 | `signoff/` | the configurations, the locked limits copies and `pending` |
 | `runs/` | recorded sweeps, costs and crossings, with their generators and their own configurations |
 | `model/` | `gumsleep.sv`, the real-number model; `bench.tcl` and `params.tcl`, the model bench that takes its parameters from block runs, calibrates it with gs_sar in Icarus and runs the transistors at the calibrated code |
-| `rtl/` | `gs_sar.sv`, the trim controller with its fraction divider and tracking run, and `gs_trim_hold.sv`, the always-on TRIM register with the CLK-domain dither |
+| `rtl/` | `gs_sar.sv`, the trim controller, and `gs_trim_hold.sv`, the always-on TRIM register |
 | `tb/` | the Icarus testbench and reset test of the trim controller around the model, one calibration run, and `run.tcl`, which runs them |
 | `flow/` | the stock-flow configurations, constraints and `run.tcl`, which runs the flow and times each corner |
 | `doc/` | the datasheet and its curves with `plots.tcl`, the design notes, the design review table and the layout picture |

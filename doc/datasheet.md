@@ -118,83 +118,27 @@ of gs_sar during a run returns TRIM to the stored code.
 |---|---|---|
 | clk_ref | in | 32 MHz reference |
 | rst_n | in | asynchronous reset, active low |
-| start | in | a rising edge starts a full run while idle |
-| track | in | a rising edge starts a tracking run while idle; start wins if both rise together |
+| start | in | a rising edge starts a run while idle |
 | osc | in | CLK of gumsleep, synchronised by two flops |
-| pair_base[6:0], pair_stored | in | the pair stored in gs_trim_hold, for a tracking run |
 | trial[6:0] | out | code under test |
-| result[6:0] | out | code chosen by the run, the nearer of the pair |
-| base[6:0] | out | lower code of the pair that brackets 62,500 counts |
-| fraction[6:0] | out | place of the target between base and base + 1, in 128ths |
+| result[6:0] | out | code chosen by the run |
 | busy | out | high during a run |
 | done | out | high from the end of a run until the next start or reset |
 | err | out | the run failed; valid while done is high |
 
 | gs_trim_hold port | direction | function |
 |---|---|---|
-| clk_ref | in | clk_ref through isolation |
-| clk | in | CLK of gumsleep |
-| rst_n | in | always-on reset, stores code 64 and no pair |
+| clk | in | clk_ref through isolation |
+| rst_n | in | always-on reset, stores code 64 |
 | busy, done, err | in | from gs_sar through isolation (busy and done held low when it is off) |
-| trial[6:0], result[6:0], base[6:0], fraction[6:0] | in | from gs_sar |
-| trim[6:0] | out | TRIM6..TRIM0: trial while busy, then the stored code, or the dithered code while a fraction is stored |
-| pair_base[6:0], pair_stored | out | the stored pair, to gs_sar |
+| trial[6:0], result[6:0] | in | from gs_sar |
+| trim[6:0] | out | TRIM6..TRIM0: trial while busy, the stored code otherwise |
 
 gs_trim_hold is the SoC's always-on TRIM register, so its leakage is the always-on domain's and
 is not part of gumsleep's power-down current. In the stock flow's timing of the routed netlist
 with the kit's Liberty it leaks 78.0 nW at the slow corner (1.08 V, 125 C), about 72 nA, and
 37.1 nW at the fast corner (1.32 V, -40 C), about 28 nA (CI, `flow` bench). gs_sar leaks about
 0.8 uW at the slow corner, but its domain is off whenever the crystal is.
-
-## Fine-trim mode
-
-A full run leaves gumsleep within half a trim step, about 0.3 % at the calibrated code. The
-fine-trim mode removes most of that by dithering TRIM between the two codes that bracket the
-target. The search already measures both codes of the pair (counts c_n at base and c_(n+1) at
-base + 1, with c_n at most 62,500 and c_(n+1) at least 62,500), so gs_sar divides
-
-    fraction = 128 (62,500 - c_n) / (c_(n+1) - c_n)
-
-rounded to the nearest integer by a serial divider of eight clk_ref cycles, and hands base and
-fraction beside result. fraction is 0 when even code 0 is too slow (c_0 above 62,500) and at base
-127, and a fraction that rounds to 128 is handed as base + 1 with fraction 0.
-
-gs_trim_hold stores result, base and fraction on clk_ref at the rise of done without err, in the
-always-on domain. A toggle flag crosses into the CLK domain through two flops, and two or three
-CLK periods later the CLK side copies the pair. From then on a seven-bit accumulator adds fraction
-at every CLK rise, and TRIM is base + 1 in the periods where it carries and base in the others.
-While fraction is 0, TRIM is result. Over any 128 CLK periods the average period is
-
-    T = (1 - fraction/128) T(base) + (fraction/128) T(base + 1)
-
-so the average frequency moves in steps of 1/128 of a code, about 47 ppm. Each single period is
-still one of the two codes' periods, so the period-to-period deviation that the dither leaves is
-one trim step, about 0.6 % of the period. Each bank latches TRIM while it is clamped and closes at
-the swap that releases it, so a TRIM change launched by a CLK rise runs in the low half after that
-rise and in the high half after the next one.
-
-The SoC runs a full run once, and then a tracking run at each crystal-on burst:
-
-1. Power the switched domain, run clk_ref and release gs_sar's rst_n, with EN high.
-2. Raise track. gs_sar measures pair_base and pair_base + 1 again (2 x 66 periods, about 4 ms).
-   If the target still lies between them, it renews fraction and result. If it has moved out of
-   the pair, gs_sar measures the third code on that side (about 6 ms in all) and moves the pair
-   by one code where that code brackets the target. Otherwise, or with no pair stored, the run
-   ends in err with fraction 0, and the SoC runs a full run instead.
-3. done rises, gs_trim_hold stores the new pair, and the switched domain can be powered down.
-
-The pair lives in gs_trim_hold, so a tracking run works after any power-down of the switched
-domain. A rise of done with err clears pair_stored.
-
-In the model, around each corner's fitted parameters (CI, `model` bench, rows `fine_cal` and
-`fine_track`), the average over 128 periods after a full run and after a tracking run lies within
-30 ppm of 32.768 kHz: -6.8 ppm at tt, +29.7 ppm at ss_cold (the tracking run; the full run gave
--26.5 ppm) and +4.4 ppm at ff_hot, against the row's 100 ppm. Every tracking run kept its pair
-without err. What remains is one count on c_n and c_(n+1), which moves fraction by up to one
-128th, and the rounding.
-
-On transistors, the `dither` bench runs gs_trim_hold in Icarus through ngspice's d_cosim, clocked
-by the transistor CLK: reference periods at 63 and at 64, then fraction 64/128. DITHER_TEXT
 
 ## Frequency error
 
@@ -234,9 +178,8 @@ I_ch taken over the ramp from 0 V to Vth. t_d is the delay of gs_comp loaded by 
 bank's crossing of Vth to the next swap, on the ramp of code 64. C0 and Cu are the line through the
 half-periods of gs_cap, gs_comp and gs_latch at codes 0, 64 and 127, fed with that current, so
 that switch and wiring capacitance, and the change of the comparator delay with the ramp's slope,
-are in them. Each bank latches TRIM while it is clamped and closes its latches at the swap that
-releases it, so the model takes the code at the start of each half-period and a change during a
-ramp waits for the next one.
+are in them. A TRIM change during a ramp shares the ramp's charge with the switched units and
+loses about 1 % of their capacitance at the ramp voltage to their bottom plates.
 
 The parameters that CI's `model` bench took at each corner, and what it found there:
 
@@ -265,17 +208,6 @@ figures are the card's, not silicon's.
 
 gs_igen is drawn: the npn13G2 units in a 3x3 common-centroid array, the 46 rppd units of R_P and
 R_C interdigitated with dummies, and the matched pairs interleaved, inside a substrate tie ring.
-
-gs_cap is drawn as one array of 28 x 16 unit MIMs of 6.91 um in a ring of dummies, 353 x 243 um
-in all. The two banks alternate by column, mirrored about a dummy column in the middle, so that a
-gradient in either direction gives both banks the same capacitance, and each trim bit of each
-bank sits symmetrically about the centre. Each bit's switch, tie and two latch devices sit beside
-its bit line under the array for bank A and above it for bank B. Extracted, the largest step error
-at the carries 31 to 32, 63 to 64 and 95 to 96 is 0.154 LSB over 30 mismatch seeds at tt
-(`signoff run signoff/gs_cap.toml`, against 0.5 LSB), and the carries into bit 4 are +0.47 LSB,
-so the code stays monotonic. gs_comp, gs_latch and gs_iface are schematics with estimated wire
-loads.
+The other blocks are schematics with estimated wire loads.
 
 ![gs_igen as drawn](gs_igen_layout.png)
-
-![gs_cap as drawn](gs_cap_layout.png)
