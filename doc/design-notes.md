@@ -489,3 +489,22 @@ schematic; the records in `runs/` name their own runs.
   slow calibrates to code 12 and one 30 % fast to code 110, both without err. The bench works out
   each case's expectation from the model's period, and the out-of-reach cases are -30 % at ss_cold
   and +30 % at ff_hot, which end in err with the previous code kept.
+
+## Revision 3 parts taken back out
+
+The bank trim latches, the drawn gs_cap, the fine-trim logic and the dither bench were built in
+commits 10a3419 to 0e44a4f, and the tree then went back to 947cf15 because the whole CI run of
+7b3cd95 failed. The notes of those commits (doc/design-notes.md in 0e44a4f) give every design
+failure met on the way with its cause and fix. The failures that sent them out:
+
+- **Q1 of gs_igen stops ngspice at the EN edge.** With the latched, extracted gs_cap, `line` at
+  ff_hot stopped at 5.57 us with "timestep too small" at Q1, and its run log shows the npn's
+  self-heating function receiving NaN. The earlier layout of gs_cap stopped at the same place
+  (`signoff sim signoff/gumsleep.toml line --corner ff_hot`). `drift` at tt also stopped at Q1
+  (0.26 us); its log was not read. Not fixed: the fix to try is one selft setting where the
+  extracted npn13G2 units come from.
+- **Ramp start of 0.60 mV with TRIM shielded in gs_cap's layout.** The layout that gave TRIM a band
+  of its own behind a VSS shield raised `ramp_start` from 0.395 to 0.60 mV at tt and
+  `ramp_start_mc` to 0.63 mV in that CI run. The cause was not found.
+- **The logic bench ran past its 10 minutes in CI.** With the fraction and tracking cases it takes
+  6 to 6.5 min alone; it needs 20 minutes beside the whole-circuit runs.
