@@ -338,8 +338,8 @@ proc clockmeas::runt {dir} {
     emit pd_late_rises $late
 }
 
-# Wake after a short power-down, from the second rise of EN: a 1 us power-down, and an EN rise
-# just behind an entry that waited for the CLK fall
+# Wake from the second rise of EN: EN low 1 us while running, back before the next CLK fall, so
+# the clock runs on; and an EN rise just behind an entry that waited for the CLK fall
 proc clockmeas::reenable {dir} {
     lassign [wake [read_table [file join $dir reenable.txt]] 1] wake_time
     emit reenable_wake_us [expr {$wake_time * 1e6}]

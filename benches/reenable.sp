@@ -1,4 +1,4 @@
-* gumsleep wake after a 1 us power-down, and after an EN rise just behind a delayed entry
+* gumsleep reenable: EN low 1 us while running; EN is back before the next CLK fall, so there is no power-down and the clock runs on; and an EN rise just behind a delayed entry
 .include spice/gumsleep.sp
 .include benches/pins.inc
 

@@ -295,6 +295,12 @@ Review of the landed specification
      - low
      - DR6 points to the logic bench cases.
      - DR6 above.
+   * - M8
+     - The ``reenable`` case, called a wake after a 1 us power-down, never powers down, because EN
+       is back before the next CLK fall. No supply order was stated.
+     - low
+     - Words corrected, supply order added.
+     - The datasheet.
 
 Review of plan revision 3
 -------------------------

@@ -81,7 +81,7 @@ The project's own rows, from the design review, in the same run:
 | pd_entry_stops | 0 | 0 | all | gs_igen extracted |
 | pd_level | at most 10 mV | 0.0007 mV | ff_hot | gs_igen extracted |
 | ipd_vdd, ipd_vddl | at most 5 and 3 nA | 2.04 and 0.25 nA | ff_hot | gs_igen extracted |
-| reenable (1 us power-down) | at most 150 us | 58.9 us | ss_cold | gs_igen extracted |
+| reenable (EN low 1 us while running; EN is back before the next CLK fall, so there is no power-down and the clock runs on) | at most 150 us | 58.9 us | ss_cold | gs_igen extracted |
 | reenable_late | at most 150 us | 71.8 us | ss_cold | gs_igen extracted |
 | comp_delay | at most 300 ns | 198.9 ns | ss_cold | schematic |
 | comp_delay_temp | at most 30 ns | 16.1 ns | ff_hot | schematic |

@@ -38,6 +38,9 @@ The signed-off corners are tt (3.3 V, 27 C), ss_cold (slow MOS and worst-case pa
 3.0 V, -40 C) and ff_hot (fast MOS and best-case passives and HBT, 3.6 V, 85 C), with VDDL at
 1.2, 1.08 and 1.32 V.
 
+VDDL must be up no later than VDD. While VDD is up and VDDL is at 0 V, the up-shifters can read EN,
+TC and TRIM as high, and the core then runs at its active current.
+
 ## Characteristics
 
 All figures are from CI, TC code 4, with gs_igen extracted and the other blocks schematic, unless
@@ -82,7 +85,7 @@ power-down by itself once ck_hv has had no edge for 0.6 to 1.2 T. In the `stoppe
 bank held at 0 V from outside, power-down came 0.84 T after EN fell at tt, 1.17 T at ss_cold and
 0.63 T at ff_hot (CI). The timer draws no crowbar: while it waits, the supply current peaks at 4.37
 uA at tt, below the 4.45 uA of the running clock. A low pulse on EN restarts the bias-good delay
-from zero.
+from zero. A low pulse on EN that ends before the next fall of CLK leaves the clock running.
 
 ## Trim procedure
 
