@@ -42,11 +42,16 @@ and "model" marks a figure of the real-number model, whose parameters the `model
 block runs at the same corner.
 
 The run is `.ci/run` in a fresh clone of commit 73a2ea6 on this machine (8 cores, 33.1 min of
-wall time and 227.9 CPU-min in all, every process counted, with an empty HOME; `runs/ci_time.md`).
+wall time and 227.9 CPU-min in all, every process counted, with an empty HOME). Two runs of
+`.ci/run` in fresh clones of d37d7cd, whose circuits and benches differ from those of 73a2ea6
+only in comments and descriptions, printed the same worst-corner figure as the tables below for
+every row of `signoff run signoff/gumsleep.toml`, read at the tables' precision, and both gave
+the same text for every row and fault. The second of them, under /usr/bin/time, took 24.2 min of
+wall time and 162.3 CPU-min in all (`runs/ci_time.md`).
 This machine runs the same ngspice deck in about 1.9 times the CPU of the machine on which CI of
 3430919 took 17.8 min and 119.8 CPU-min (`doc/design-notes.md`).
-Its `signoff run signoff/gumsleep.toml` and `signoff run signoff/gs_igen.toml` both ended SIGNOFF
-PASS. The worst corner is named. TC code 4, trim code 64 unless calibrated.
+In each of these CI runs, `signoff run signoff/gumsleep.toml` and `signoff run
+signoff/gs_igen.toml` both ended SIGNOFF PASS. The worst corner is named. TC code 4, trim code 64 unless calibrated.
 
 | row | limit | figure | worst corner | source |
 |---|---|---|---|---|
@@ -110,7 +115,8 @@ the whole oscillator runs on transistors at the calibrated code. The datasheet g
 parameters. A TRIM step while a bank ramps disturbs only the period it lands in (`trimstep`), and
 the model's charge sharing was fitted to that bench at tt.
 
-On this machine CI's 33.1 min and 227.9 CPU-min are over the 25 min and 90 CPU-min of revision 3,
+On this machine CI's 24.2 min and 162.3 CPU-min (d37d7cd) are within the 25 min but over the 90
+CPU-min of revision 3,
 and the whole-circuit benches take 14 to 61 CPU-s a simulated period, 28.6 over all of them, against
 10 (`runs/cost.md` of 078fe94); both stand in `signoff/pending`. Decision probes in
 `benches/pins.inc` copy each comparator's internal nodes into the truncation-error control, so the
@@ -135,7 +141,7 @@ Records outside CI, each in `runs/` with its generator, with gs_igen extracted u
 | `runs/drift_mc.md` | drift at tt over 10 mismatch seeds: worst seed 1 at 0.275 %; commit f7bd8e9; run with the 20 ns step cap and without the decision probes, on the circuit of today |
 | `runs/crossings.md` | 78 runs at 18 crossings of the ranges at commit d0cefb7, the `model` and `drift` benches at every crossing of MOS and passives: every row met, cal -0.195 to -0.004 %, agreement within 0.146 %, drift at most 0.071 %, line 0.065 to 0.083 % at each MOS corner of the kit; run with the 20 ns step cap and without the decision probes, on the circuit of today |
 | `runs/line_parts.md` | the change of the period from 3.0 to 3.6 V split by cause at tt, ff and sf on the schematics, at d0cefb7; run with the 20 ns step cap and without the decision probes, on the circuit of today |
-| `runs/cost.md` | CPU, simulated periods and ngspice's statistics of every whole-circuit bench at each corner, and the CPU of a whole `.ci/run` from `runs/ci_time.md`; commit 078fe94 |
+| `runs/cost.md` | CPU, simulated periods and ngspice's statistics of every whole-circuit bench at each corner, and the CPU of the whole `.ci/run` of 73a2ea6; commit 078fe94 |
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`,
 which CI prints.
